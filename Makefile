@@ -1,0 +1,28 @@
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := moret_ota moret_capbank moret_dac moret_quantizer moret_summer moret_clock moret_bias
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+PYTHON ?= python3
+
+.PHONY: all netlists test signoff modulator clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# xschem needs a writable HOME with a .xschem folder; undo in memory lets several run at once
+build/xschem/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p build/xschem build/home/.xschem
+	HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem -N $*.spice $< >build/xschem/$*.log 2>&1
+	@grep -q '^.subckt $* ' $@ || { echo "xschem wrote no subcircuit $*"; cat build/xschem/$*.log; exit 1; }
+
+test: netlists
+	$(PYTHON) -m pytest -q tests
+	set -e; for config in signoff/*.toml; do signoff run $$config; done
+
+modulator: netlists
+	$(PYTHON) -m moret.modulator --out build/modulator
+
+clean:
+	rm -rf build

@@ -1,0 +1,44 @@
+* loop-gain fixture: both integrators with their banks and the DAC, the summer and the quantizer.
+* the DAC references sit at vcm, so the static DAC drives no current into the virtual grounds.
+* each integrator's dc loop is closed by feeding the output difference back into its virtual
+* grounds through 100 h, open above 1 khz. only the difference is fed back, because a path for the
+* output common mode into vg gives a second, stuck operating point with both outputs low.
+
+.include ../spice/moret_front.spice
+.include ../spice/moret_int2.spice
+
+.subckt loop_chain vdd vcm vg1p vg1n g1p g1n cms1 cmi1 x1p x1n vg2p vg2n g2p g2n cms2 cmi2 x2p x2n
+
+iibias vdd ibias 20u
+xbias vdd 0 ibias ib1 ib2 moret_bias
+
+vrefp vrefp 0 0.9
+vrefn vrefn 0 0.9
+vdm dm 0 {vdd}
+vdmb dmb 0 0
+vclk clk 0 0
+
+vinp inp_source 0 0.9
+rinp inp_source inp 50
+vinn inn_source 0 0.9
+rinn inn_source inn 50
+
+.include trim_sources.spice
+
+xfront vdd 0 inp inn vrefp vrefn vcm ib1 t0 t1 t2 t3 t4 dm dmb dm dmb x1p x1n mainp mainn dirp dirn
++ vg1p vg1n g1p g1n cms1 cmi1 moret_front
+xint2 vdd 0 x1p x1n mainp mainn vcm ib2 t0 t1 t2 t3 t4 x2p x2n vg2p vg2n g2p g2n cms2 cmi2 moret_int2
+xsum vdd 0 x2p x2n dirn dirp vcm vcm 0 vcm sump sumn moret_summer
+xclock vdd 0 clk clkr clks moret_clock
+xquant vdd 0 sump sumn clks clkr q qb r rb dout moret_quantizer
+cdout dout 0 50f
+
+e1p fix1p vcm x1n x1p 0.5
+l1p fix1p vg1p 100
+e1n fix1n vcm x1p x1n 0.5
+l1n fix1n vg1n 100
+e2p fix2p vcm x2n x2p 0.5
+l2p fix2p vg2p 100
+e2n fix2n vcm x2p x2n 0.5
+l2n fix2n vg2n 100
+.ends

@@ -1,0 +1,84 @@
+Design review
+=============
+
+The plan was read against the specification by reviewers who had no part in it and were given only those two documents. They worked each case by hand and with short sampled-domain and continuous-time models of the loop; no circuit was simulated in the review. Every finding below was fixed in the plan before design work started, and no limit of the specification was changed. The last column names the bench or test that shows the fix, and says where that bench comes with a part that is not built yet (the real-number model, the trim procedure or the drawn core). Those entries stand in ``signoff/pending`` until the part lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-1
+     - A code sweep multiplies the die's RC (0.73 to 1.31 of design) by the bank's 0.72 to 1.43, so the loop sees 0.51 to 1.9. Below about 0.7 it is unstable, the NTF reading against code is U-shaped on an ff die, and "closest to target" picked code 1 instead of 25 for some tone phases. An argmin over readings with a NaN returns the NaN.
+     - blocker
+     - The scan starts at code 31 and steps down, stops at the first reading at or below target and returns the nearer of the bracketing pair. It fails on no crossing, a non-finite reading, all-equal readings or overload. The model clips at each OTA's output limit.
+     - Picker tests with U-shaped, NaN and all-equal series in both orders, and the trim rows at ff_hot with four seeds. Both come with the trim procedure and the model.
+   * - DR-2
+     - The main DAC switches t_cq after the clock and each OTA adds about 1.3 ns of excess delay, so the pulse starts later than one period. The direct path cannot cancel the z^-2 residue: 1 ns costs about 1.4 dB and 0.1 T makes the loop unstable.
+     - serious
+     - The StrongARM is clocked by clk delayed by D, matched to the main path's delay at typical, and the effective delay error is held within 0.5 ns at every corner.
+     - ``dac_timing`` prints ``delay_error_ns`` at every corner and temperature, and ``sine`` shows the converted tone at tt. The model takes the delay when it lands.
+   * - DR-3
+     - With R_in = 10 kohm and scaling at exact design RC, C1 is about 6.9 pF and there is no room for the trim step plus the drift at -40 C. At effective RC 0.958 x2 grows 22 to 45 % and passes the OTA's linear range at ss_cold.
+     - serious
+     - Swing is set for effective RC 0.95, 1.71 V and -2 dBFS with 25 % headroom: k1 = 0.174, R_in = R_d1 = 30 kohm, C1 = 3.0 pF.
+     - ``dc_transfer`` prints each OTA's output swing at every corner. The state peaks at ss_cold come with the model.
+   * - DR-4
+     - At ss, -40 C and 1.71 V a standard nfet at the 0.9 V virtual ground has almost no overdrive, so the bank switches miss their R_on and a standard input pair has no tail headroom.
+     - serious
+     - The OTA input pair and the bank switches are nfet_01v8_lvt.
+     - ``capbank`` prints the on-resistance of each bit at every corner.
+   * - DR-5
+     - In an AC loop-gain deck the DAC is static, so R_d1 drives 50 uA into a virtual ground whose only DC return is open. The operating point rails both OTAs and the analysis measures a dead amplifier.
+     - serious
+     - The loop decks hold the DAC references at vcm, close the DC loop through large inductors that are open above 1 kHz, and set the latch state.
+     - ``loop1`` and ``loop2`` print each OTA's output common mode and differential and fail when either is more than 50 mV off.
+   * - DR-6
+     - With no shared results, the whole-circuit benches at ss_cold and ff_hot run at a fixed code, and at ff_hot the loop then sees an effective RC of 0.77 to 0.79 and both OTAs clip.
+     - serious
+     - Each whole-circuit bench takes its code from an AC block run of both integrators at its own corner and prints it.
+     - ``dc_transfer`` and ``startup`` print ``code``.
+   * - DR-7
+     - The main DAC draws about 50 uA from each reference. Through a 50 ohm bench source that is 2.5 mV per level, 0.25 to 0.75 % FS of gain error, which the model could not represent.
+     - serious
+     - References come from a 10 ohm source, the DAC current times source and shared on-resistance stays within 1 mV per pin, and the model takes the settled DAC levels and OTA 1 offset from block runs.
+     - ``dc_transfer`` at +-0.5 FS and ``dac_timing``, which prints the settled levels and the reference droop. ``model_agreement`` comes with the model.
+   * - DR-8
+     - Finite GBW costs an active-RC integrator 3 to 5 % of its gain in band, so a target read from an ideal model leaves integrator 2 about 4.7 % low at tt.
+     - serious
+     - Design unity-gain frequency is k fs/(2 pi). The procedure's target is the ideal loop's reading, so the code absorbs the mean loss. The bank spans 0.727 to 1.432.
+     - The trim rows at every process corner, with the procedure.
+   * - DR-9
+     - A 1.5 MHz tone is 3/128 fs and a 2 MHz tone fs/32, so the reading depends on the tone's phase (0.34 dB, about 2 % of RC), and a 0.05 FS DC level puts its idle tone beside them.
+     - serious
+     - The test tone sits on a bin that no small fraction of fs divides, and the DC level keeps its idle tone at least 50 bins away.
+     - A procedure test that reads one die at several tone phases and expects one code. It comes with the procedure.
+   * - DR-10
+     - The start-up deck ran 1.5 us, too short for a slow ramp plus the limit, and references present while vdd is low forward-bias a DAC pfet whose well sits at vdd.
+     - minor
+     - DAC pfet bodies are at vrefp, and the start-up bench ramps vdd over 500 ns with the references present and runs 2 us.
+     - ``startup`` at every corner and at -40 C and 85 C.
+   * - DR-11
+     - The CPU estimate left out the block runs inside each whole-circuit bench and the fault reruns.
+     - minor
+     - Block runs are short AC runs, and the CPU time of one 300-cycle run is recorded.
+     - The README records that time and the CI time.
+   * - DR-12
+     - One code serves two integrators, whose spreads differ if their resistor widths or MIM unit sizes differ.
+     - minor
+     - Every loop-filter resistor is res_high_po 1 um wide, and every capacitor is built of one 5.69 um MIM unit.
+     - ``trim`` prints the spread of both integrators. The trim rows for both come with the procedure.
+   * - DR-13
+     - (3z - 2)/(z - 1)^2 was called the image of a pulse on [T, 2T). It is the image of a pulse on [0, T), and the loop delay supplies the z^-1.
+     - minor
+     - Wording fixed.
+     - None needed.
+   * - DR-14
+     - The rows that the specification judges after extraction (OTA unity-gain frequency and phase margin, DAC settling, trimmed integrator frequency) ran only on schematics in the models configuration, and the drawn core was to get one row. Once drawn, its wire loads leave the schematic, so a schematic run becomes lighter than the layout, and the extracted OTA can miss 100 MHz while every signed-off row passes.
+     - serious
+     - Schematic runs keep the estimated wire loads in moret_front, moret_int2 and moret. When moret_front is drawn, its analog configuration runs every extracted row that it can show (``loop1`` unity-gain frequency and phase margins, ``dac_timing`` settling, the integrator 1 trim row) at the locked limits and corners.
+     - Not built yet: the drawn core and its configuration stand in ``signoff/pending`` with this rule.

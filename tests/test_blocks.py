@@ -1,0 +1,69 @@
+import math
+
+import numpy as np
+import pytest
+
+from moret import blocks, design, ngspice
+
+
+def integrator_table(first_hz, second_hz):
+    frequency = np.logspace(5, 8, 121)
+    first = first_hz / frequency
+    second = first * second_hz / frequency
+    return np.column_stack([frequency, first, second])
+
+
+def test_unity_crossings_of_ideal_integrators():
+    one, two = blocks.unity_crossings(integrator_table(1.7684e6, 4.0744e6))
+    assert one == pytest.approx(1.7684e6, rel=1e-9)
+    assert two == pytest.approx(4.0744e6, rel=1e-9)
+
+
+def test_crossing_needs_exactly_one_fall_through_unity():
+    frequency = np.logspace(5, 8, 31)
+    with pytest.raises(ngspice.SimulationError):
+        blocks.crossing(frequency, np.full(31, 0.5))
+    with pytest.raises(ngspice.SimulationError):
+        blocks.crossing(frequency, np.full(31, math.nan))
+
+
+def test_design_frequencies():
+    first, second = design.design_ugf_hz()
+    assert first == pytest.approx(1 / (2 * math.pi * 30e3 * 44 * 68.18e-15), rel=1e-12)
+    assert second / first == pytest.approx(30e3 / 13.02e3, rel=1e-12)
+
+
+def ugfs_with_errors(errors):
+    first, second = design.design_ugf_hz()
+    return {code: (first * (1 + one / 100), second * (1 + two / 100)) for code, (one, two) in errors.items()}
+
+
+def test_nearest_code_in_both_orders():
+    errors = {10: (2.0, 2.5), 11: (0.4, -0.5), 12: (-1.5, -2.5)}
+    assert blocks.nearest_code(ugfs_with_errors(errors)) == 11
+    reversed_errors = dict(reversed(list(errors.items())))
+    assert blocks.nearest_code(ugfs_with_errors(reversed_errors)) == 11
+    assert blocks.nearest_code(ugfs_with_errors({3: (-0.3, 0.2), 4: (3.0, 3.0)})) == 3
+    assert blocks.nearest_code(ugfs_with_errors({4: (3.0, 3.0), 3: (-0.3, 0.2)})) == 3
+
+
+def test_nearest_code_refuses_missing_readings():
+    with pytest.raises(ngspice.SimulationError):
+        blocks.nearest_code({})
+    with pytest.raises(ngspice.SimulationError):
+        blocks.nearest_code({1: (math.nan, 1e6)})
+
+
+def test_largest_drift_in_both_orders():
+    assert blocks.largest_drift_pct(100.0, [97.0, 101.0]) == pytest.approx(-3.0)
+    assert blocks.largest_drift_pct(100.0, [101.0, 97.0]) == pytest.approx(-3.0)
+    assert blocks.largest_drift_pct(100.0, [104.0, 99.0]) == pytest.approx(4.0)
+    with pytest.raises(ngspice.SimulationError):
+        blocks.largest_drift_pct(100.0, [math.inf])
+
+
+def test_code_bits():
+    assert design.code_bits(12) == [0, 0, 1, 1, 0]
+    assert design.code_bits(31) == [1, 1, 1, 1, 1]
+    with pytest.raises(ValueError):
+        design.code_bits(32)

@@ -1,0 +1,52 @@
+import numpy as np
+import pytest
+
+from moret import design, modulator, ngspice
+
+
+def square_dout(pattern, vdd=1.8, points=64):
+    """dout switching half a period after each sampling instant, as the bench clocks it."""
+    time = np.linspace(0, (len(pattern) + 0.5) * design.PERIOD, points * len(pattern) + 1)
+    index = np.clip(np.floor(time / design.PERIOD - 0.5).astype(int), 0, len(pattern) - 1)
+    return time, vdd * np.asarray(pattern)[index]
+
+
+def test_sample_reads_each_period():
+    pattern = [1, 0, 0, 1, 1, 1, 0, 1]
+    time, volts = square_dout(pattern)
+    assert list(modulator.sample(time, volts, len(pattern), 1.8)) == pattern
+
+
+def test_sample_fails_on_a_short_run_or_a_middle_level():
+    time, volts = square_dout([1, 0, 1, 0])
+    with pytest.raises(ngspice.SimulationError):
+        modulator.sample(time, volts, 6, 1.8)
+    with pytest.raises(ngspice.SimulationError):
+        modulator.sample(time, np.full_like(volts, 0.9), 4, 1.8)
+
+
+def test_power_signs_and_levels():
+    found = {"vdd_a": -1e-3, "vrefp_a": -50e-6, "vrefn_a": 50e-6, "vcm_a": 0.0}
+    assert modulator.power_mw(found, 1.8) == pytest.approx(1.8 + 0.07 - 0.02)
+    assert modulator.power_mw(found, 1.71) == pytest.approx(1.71 + 0.07 - 0.02)
+
+
+def test_swings_pick_the_largest_excursion_in_both_orders():
+    found = {f"{stage}{side}_{end}": 0.9 for stage in ("x1", "x2") for side in "pn" for end in ("max", "min")}
+    found |= {"x1p_max": 1.2, "x1n_min": 0.5, "x2p_min": 0.75, "x2n_max": 1.0}
+    assert modulator.swings(found) == pytest.approx((0.4, 0.15))
+    found |= {"x1p_max": 1.35, "x1n_min": 0.6, "x2p_min": 0.85, "x2n_max": 1.1}
+    assert modulator.swings(found) == pytest.approx((0.45, 0.2))
+
+
+def test_settle_time():
+    time = np.linspace(0, 1e-6, 1001)
+    first = 0.9 + 0.2 * np.exp(-time / 100e-9)
+    second = np.where(time < 300e-9, 1.5, 0.9)
+    settled = modulator.settle_time(time, [first, second], 0.9, 0.025)
+    assert settled == pytest.approx(300e-9, abs=1.1e-9)
+    assert modulator.settle_time(time, [second, first], 0.9, 0.025) == settled
+    slow = 0.9 + 0.2 * np.exp(-time / 400e-9)
+    assert modulator.settle_time(time, [slow, second], 0.9, 0.025) == pytest.approx(400e-9 * np.log(8), abs=1.1e-9)
+    with pytest.raises(ngspice.SimulationError):
+        modulator.settle_time(time, [np.full(1001, 1.0)], 0.9, 0.025)

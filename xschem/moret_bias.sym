@@ -1,0 +1,30 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -10 80 -10 {}
+L 4 -80 60 80 60 {}
+L 4 -80 -10 -80 60 {}
+L 4 80 -10 80 60 {}
+B 5 -102.5 7.5 -97.5 12.5 {name=vdd dir=inout}
+L 7 -100 10 -80 10 {}
+T {vdd} -75 4 0 0 0.2 0.2 {}
+B 5 -102.5 27.5 -97.5 32.5 {name=vss dir=inout}
+L 7 -100 30 -80 30 {}
+T {vss} -75 24 0 0 0.2 0.2 {}
+B 5 -102.5 47.5 -97.5 52.5 {name=ibias dir=in}
+L 7 -100 50 -80 50 {}
+T {ibias} -75 44 0 0 0.2 0.2 {}
+B 5 97.5 7.5 102.5 12.5 {name=ib1 dir=out}
+L 7 100 10 80 10 {}
+T {ib1} 75 4 0 1 0.2 0.2 {}
+B 5 97.5 27.5 102.5 32.5 {name=ib2 dir=out}
+L 7 100 30 80 30 {}
+T {ib2} 75 24 0 1 0.2 0.2 {}
+T {@symname} -60 70 0 0 0.25 0.25 {}
+T {@name} -60 -30 0 0 0.25 0.25 {}
