@@ -3,6 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := moret_ota moret_capbank moret_dac moret_quantizer moret_summer moret_clock moret_bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlists test signoff modulator clean
 
@@ -19,7 +20,7 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 
 test: netlists
 	$(PYTHON) -m pytest -q tests
-	set -e; for config in signoff/*.toml; do signoff run $$config; done
+	set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 modulator: netlists
 	$(PYTHON) -m moret.modulator --out build/modulator
