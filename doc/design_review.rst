@@ -21,7 +21,7 @@ The plan was read against the specification by reviewers who had no part in it a
      - The main DAC switches t_cq after the clock and each OTA adds about 1.3 ns of excess delay, so the pulse starts later than one period. The direct path cannot cancel the z^-2 residue: 1 ns costs about 1.4 dB and 0.1 T makes the loop unstable.
      - serious
      - The StrongARM is clocked by clk delayed by D, matched to the main path's delay at typical, and the effective delay error is held within 0.5 ns at every corner.
-     - ``dac_timing`` prints ``delay_error_ns`` at every corner and temperature, and ``sine`` shows the converted tone at tt. The model takes the delay when it lands.
+     - The project row ``loop_delay_error`` holds ``dac_timing``'s effective delay error within 0.5 ns at every corner at -40 C and 85 C, and ``sine`` shows the converted tone at tt. The model takes the delay when it lands.
    * - DR-3
      - With R_in = 10 kohm and scaling at exact design RC, C1 is about 6.9 pF and there is no room for the trim step plus the drift at -40 C. At effective RC 0.958 x2 grows 22 to 45 % and passes the OTA's linear range at ss_cold.
      - serious
@@ -31,7 +31,7 @@ The plan was read against the specification by reviewers who had no part in it a
      - At ss, -40 C and 1.71 V a standard nfet at the 0.9 V virtual ground has almost no overdrive, so the bank switches miss their R_on and a standard input pair has no tail headroom.
      - serious
      - The OTA input pair and the bank switches are nfet_01v8_lvt.
-     - ``capbank`` prints the on-resistance of each bit at every corner.
+     - ``capbank`` prints the on-resistance of each bit, and the project row ``bank_switch_tau`` holds the largest bit within 0.005 T at every corner at -40 C and 85 C.
    * - DR-5
      - In an AC loop-gain deck the DAC is static, so R_d1 drives 50 uA into a virtual ground whose only DC return is open. The operating point rails both OTAs and the analysis measures a dead amplifier.
      - serious
@@ -46,7 +46,7 @@ The plan was read against the specification by reviewers who had no part in it a
      - The main DAC draws about 50 uA from each reference. Through a 50 ohm bench source that is 2.5 mV per level, 0.25 to 0.75 % FS of gain error, which the model could not represent.
      - serious
      - References come from a 10 ohm source, the DAC current times source and shared on-resistance stays within 1 mV per pin, and the model takes the settled DAC levels and OTA 1 offset from block runs.
-     - ``dc_transfer`` at +-0.5 FS and ``dac_timing``, which prints the settled levels and the reference droop. ``model_agreement`` comes with the model.
+     - ``dc_transfer`` at +-0.5 FS, and ``dac_timing``, which prints the settled levels and whose reference droop the project rows ``reference_droop_p`` and ``reference_droop_n`` hold within 1 mV. ``model_agreement`` comes with the model.
    * - DR-8
      - Finite GBW costs an active-RC integrator 3 to 5 % of its gain in band, so a target read from an ideal model leaves integrator 2 about 4.7 % low at tt.
      - serious

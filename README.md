@@ -37,7 +37,7 @@ The target noise transfer function is (1 - z^-1)^2. The main DAC switches on clk
 
 ## Results
 
-All figures below are transistor-level simulations of the xschem schematics with estimated wire loads, on SKY130 models in ngspice, made by `signoff` benches (`signoff sim signoff/moret.toml BENCH --corner C`, named in the last column, on this machine). Corners are tt (1.80 V, 27 C), ss_cold (ss, 1.71 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.89 V, 85 C, resistors and capacitors low). The rows that run at both temperature ends were also run at -40 C and 85 C at each corner.
+All figures below are transistor-level simulations of the xschem schematics with estimated wire loads, on SKY130 models in ngspice, made by `signoff` benches (`signoff sim signoff/moret.toml BENCH --corner C`, named in the last column, on this machine). Corners are tt (1.80 V, 27 C), ss_cold (ss, 1.71 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.89 V, 85 C, resistors and capacitors low). The rows that run at both temperature ends were also run at -40 C and 85 C at each corner. Rows marked as plan budgets are the project's own, in `signoff/moret.toml`; the others are the specification's.
 
 | Figure | Limit | Result | Worst case | Bench |
 |---|---|---|---|---|
@@ -52,8 +52,11 @@ All figures below are transistor-level simulations of the xschem schematics with
 | Clock edge to main DAC output settled within 1 % | at most 3.9 ns | 0.94 ns | ss_cold at -40 C | `dac_timing` |
 | Supply at its value to both OTA output common modes within 25 mV of vcm | at most 687.5 ns | 625 ns | ss_cold at -40 C | `startup` |
 | Effective loop-delay error (plan budget) | -0.5 to 0.5 ns | -0.24 to +0.28 ns | ff_hot at -40 C, ss_cold at 85 C | `dac_timing` |
+| Main DAC rising against falling edge (plan budget) | -50 to 50 ps | 0.15 to 0.36 ps | ss_cold at 85 C | `dac_timing` |
+| Settled reference droop under the DAC current, 10 ohm source (plan budget) | at most 1 mV | 0.48 mV | ff_hot at -40 C | `dac_timing` |
 | Largest bank bit, on-resistance times capacitance (plan budget) | at most 78 ps | 64.5 ps | ss_cold at -40 C | `capbank` |
 | Summing-node time constant (plan budget) | at most 0.5 ns | 0.37 ns | ss_cold at 85 C | `summer` |
+| Test tone at the summing node read in the bitstream, NTF at 1.5625 MHz (printed only) | | -33.03 dB against -32.58 dB for (1 - z^-1)^2 | tt, code 11, 1024 cycles | `testtone` |
 | Integrator frequency spread before trim, code 12, integrator 1 and 2 | printed | -24.2 and -24.9 % at ss_cold, +31.8 and +30.8 % at ff_hot | | `trim` |
 | Drift from 27 C to -40 C and 85 C with the code held | printed | -3.4 % | both integrators | `trim` |
 | Integrator frequency after trim | -4 to 4 % | not measured: needs the trim procedure and the model | | `trim` |
