@@ -37,10 +37,15 @@ def transient(context, cycles, params, name="modulator", window=256):
     body += measures(stop - window * design.PERIOD, stop)
     body += f".control\nrun\nwrdata {name}_dout.txt v(dout)\n.endc\n"
     log = ngspice.run(context.deck(f"{name} at {context.corner}", body, ()), context.folder, name)
-    table = np.loadtxt(context.folder / f"{name}_dout.txt")
-    bits = sample(table[:, 0], table[:, 1], cycles, context.vdd)
-    bitstream.write(context.folder / f"{name}.bits", bits, design.FS_HZ)
-    return bits, ngspice.values(log)
+    return recorded_bits(context.folder, name, cycles, context.vdd), ngspice.values(log)
+
+
+def recorded_bits(folder, name, cycles, vdd):
+    """Bits from the dout waveform that a run wrote to NAME_dout.txt, also kept as NAME.bits."""
+    table = np.loadtxt(Path(folder) / f"{name}_dout.txt")
+    bits = sample(table[:, 0], table[:, 1], cycles, vdd)
+    bitstream.write(Path(folder) / f"{name}.bits", bits, design.FS_HZ)
+    return bits
 
 
 def sample(time, volts, cycles, vdd):

@@ -37,7 +37,7 @@ The target noise transfer function is (1 - z^-1)^2. The main DAC switches on clk
 
 ## Results
 
-All figures below are transistor-level simulations of the xschem schematics with estimated wire loads, on SKY130 models in ngspice, made by `signoff` benches (`signoff sim signoff/moret.toml BENCH --corner C`, named in the last column, on this machine). Corners are tt (1.80 V, 27 C), ss_cold (ss, 1.71 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.89 V, 85 C, resistors and capacitors low). The rows that run at both temperature ends were also run at -40 C and 85 C at each corner. Rows marked as plan budgets are the project's own, in `signoff/moret.toml`; the others are the specification's.
+All figures below are transistor-level simulations of the xschem schematics with estimated wire loads, on SKY130 models in ngspice. They come from the benches named in the last column, in the run of `signoff run signoff/moret.toml` that CI makes (its table is `build/signoff/moret/spec/table.md`), and the same benches run one corner at a time with `signoff sim signoff/moret.toml BENCH --corner C` give the same numbers. Corners are tt (1.80 V, 27 C), ss_cold (ss, 1.71 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.89 V, 85 C, resistors and capacitors low). The rows that run at both temperature ends were also run at -40 C and 85 C at each corner. Rows marked as plan budgets are the project's own, in `signoff/moret.toml`; the others are the specification's.
 
 | Figure | Limit | Result | Worst case | Bench |
 |---|---|---|---|---|
@@ -82,7 +82,7 @@ The rows that are not met yet, and the parts that are not built yet (the real-nu
 
 The project needs ngspice, xschem, the SKY130 PDK under `$PDK_ROOT` and the sign-off command `signoff`, which judges every bench against the locked limits in `signoff/moret.limits.toml`. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list. Python 3 with numpy, pytest and matplotlib runs the benches' measurements and the tests.
 
-One 300-cycle transient of the whole modulator took 223 s of ngspice analysis time on one core at tt (`dc_transfer`, 76,000 time points), about 4.1 minutes with its code sweep and model loading, which is above the plan's 4 minutes per run. The 1088-cycle `sine` record takes about 9 minutes. The whole of CI (`.ci/run`) takes CI_MINUTES minutes on this 8-core machine.
+One 300-cycle transient of the whole modulator took 223 s of ngspice analysis time on one core at tt (`dc_transfer`, 76,000 time points), about 4.1 minutes with its code sweep and model loading, which is above the plan's 4 minutes per run. The 1088-cycle `sine` record takes about 9 minutes. The whole of CI (`.ci/run`) took 927 s on this 8-core machine.
 
 ## Layout of the tree
 
