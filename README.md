@@ -37,7 +37,7 @@ The target noise transfer function is (1 - z^-1)^2. The main DAC switches on clk
 
 ## Results
 
-All figures below are transistor-level simulations of the xschem schematics with estimated wire loads, on SKY130 models in ngspice. They come from the benches named in the last column, in the run of `signoff run signoff/moret.toml` that CI makes (its table is `build/signoff/moret/spec/table.md`), and the same benches run one corner at a time with `signoff sim signoff/moret.toml BENCH --corner C` give the same numbers. Corners are tt (1.80 V, 27 C), ss_cold (ss, 1.71 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.89 V, 85 C, resistors and capacitors low). The rows that run at both temperature ends were also run at -40 C and 85 C at each corner. Rows marked as plan budgets are the project's own, in `signoff/moret.toml`; the others are the specification's.
+All figures below are transistor-level simulations of the xschem schematics with estimated wire loads, on SKY130 models in ngspice. They come from the benches named in the last column, in the run of `signoff run signoff/moret.toml` that CI makes (its table is `build/signoff/moret/spec/table.md`), and the same benches run one corner at a time with `signoff sim signoff/moret.toml BENCH --corner C` give the same numbers. Corners are tt (1.80 V, 27 C), ss_cold (ss, 1.71 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.89 V, 85 C, resistors and capacitors low). The rows that run at both temperature ends were also run at -40 C and 85 C at each corner. Rows marked as plan budgets are the project's own rows in `signoff/moret.toml`, and the others are the specification's.
 
 | Figure | Limit | Result | Worst case | Bench |
 |---|---|---|---|---|
