@@ -93,6 +93,9 @@ Retiming latch running through
 Spread of the delay D
    A first delay chain of minimum inverters with MIM loads spread by 0.70 to 1.57 times over the corners, which gave loop-delay errors of -0.47 and +0.87 ns. n1/p2 inverters loaded by MOS gate capacitors track the retiming latch and the DAC drivers, and the error was -0.24 to +0.28 ns at every corner and temperature, with D of 1.92 ns at tt. The delay is now set against each integrator's measured excess delay (see below).
 
+Loop-delay error from measured excess delays (DR-17)
+   The first cut set D against an assumed 1.3 ns of OTA excess delay. Each integrator's excess delay is now read from the phase of its response at 10 MHz (a point of the code sweep, at the code that the bench uses), and the two are weighted as the comparator sees them: the main DAC reaches x2 through both integrators with weight k1 k2 = 1 and through the second alone with weight k3 = 2.5, which are the coefficients of the z^-2 residue that each path leaves. In the CI run of the second cut the first integrator's excess delay lies between 0.93 and 1.48 ns, the second's between 0.78 and 1.21 ns, and the weighted figure between 1.05 ns (ff_hot, -40 C) and 1.63 ns (ss_cold, 85 C). The error is -0.28 to +0.27 ns at the locked corners.
+
 DAC level error
    Output devices of 20 and 8 um dropped the levels by 9 and 5 mV, a 1.4 % gain error. At 100 and 40 um the drops are 1.7 and 1.0 mV.
 
@@ -267,8 +270,8 @@ The states' start-up is missed at two crossings. At ss_high_supply, -40 C, the s
 Whole modulator
 ---------------
 
-Start-up margin
-   At ss_cold and -40 C both OTA output common modes settle 625 ns after the supply reaches 1.71 V, against 687.5 ns. The outputs follow vdd for about 150 ns after the ramp while the sink bias line charges through its 50 kohm isolation resistor, and the loop then recovers from overload with both integrators clipping. The row is met, with 9 % margin.
+Start-up overload (DR-16)
+   In the CI run of the second cut both common modes settle at every locked corner and temperature end (row ``startup``), but the integrators' states do not come back in time at tt, -40 C. After the 500 ns ramp the loop overloads, x2 swings to +-1.8 V, and the states stay beyond their settled range until 845 ns after the ramp, against 687.5 ns. The same happens at ss, 1.89 V, -40 C (690 ns, row ``startup_states_high_supply``) and at sf, -40 C (714 ns). The overload starts when the common modes come back from vdd and drag the virtual grounds down (see the OTA section), and the second-order loop then needs tens of cycles to leave it. Holding or resetting the integrators' states through start-up would cut it, and is not built yet, so the rows stand in ``signoff/pending``.
 
 Plan targets not met
 --------------------
