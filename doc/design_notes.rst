@@ -144,6 +144,12 @@ Operating points of the integrator sweep
 Device bypass
    ngspice's device bypass skips a transistor whose terminals moved less than the convergence tolerances since its last evaluation, which most of the trim logic and bias do. It takes about a fifth off a 300-cycle run (333 to 258 s of analysis at tt, four runs side by side), with the tolerances unchanged. Five DC transfer runs at 0.5 FS that differ only in the first integrator's initial state read +0.049 to +0.073 % FS with it and +0.061 to +0.073 % FS without, so the whole-modulator runs use it. A larger step limit (1 ns in place of 0.5 ns) saved only 4 % and is not used.
 
+Where a 300-cycle run spends its time
+   ngspice's acct report of one 300-cycle DC transfer run at tt, 0.5 FS, with the drawn front extracted, gives 117.2 s of transient analysis for 38,299 time points, of which 7,299 were rejected, and 164,830 Newton iterations, about 4.3 a point. Of the 117.2 s, 73.4 s go to loading the matrix (evaluating the devices), 22.3 s to factoring it, 6.5 s to solving it and 5.3 s to the truncation-error estimate. The accepted points (about 103 a period, median step 99 ps) cluster after the clock edges: 41 % lie in the 2.9 ns after each rising edge of clk, where the retiming latch and the main DAC switch and the StrongARM regenerates, and 37 % in the 2.9 ns after each falling edge; the rest of the period takes steps of up to the 0.5 ns limit. Where the rejected points fall was not read, as the run writes only accepted ones.
+
+Against the landed bench
+   On 2026-12-20 the landed bench (commit 5626e51, schematic front) and this one were run side by side on this machine, one core each, with ``signoff sim signoff/moret.toml dc_transfer --corner tt --at vin_fs=0.5 --samples 0 -j 1``. The landed one took 219.3 s of transient analysis (76,322 time points, 15,614 rejected, because its record ran twice) and 238 CPU-s for the whole bench. This one took 117.2 s of analysis and 136 CPU-s for the whole bench, as its ``cpu_s`` line prints (142 s for the command). That is 53 % of the landed transient and 57 % of the landed bench: short of a half by 3 points, with the heavier extracted front and the larger second stage included. With the schematic front (``--schematic``), run alone afterwards, the analysis took 132.2 s. The reading of the run is unchanged: +0.037 % FS here against +0.061 % FS landed, with another code (10 against 11) from the extracted front.
+
 Crossed corners
 ---------------
 
@@ -271,7 +277,11 @@ Whole modulator
 ---------------
 
 Start-up overload (DR-16)
-   In the CI run of the second cut both common modes settle at every locked corner and temperature end (row ``startup``), but the integrators' states do not come back in time at tt, -40 C. After the 500 ns ramp the loop overloads, x2 swings to +-1.8 V, and the states stay beyond their settled range until 845 ns after the ramp, against 687.5 ns. The same happens at ss, 1.89 V, -40 C (690 ns, row ``startup_states_high_supply``) and at sf, -40 C (714 ns). The overload starts when the common modes come back from vdd and drag the virtual grounds down (see the OTA section), and the second-order loop then needs tens of cycles to leave it. Holding or resetting the integrators' states through start-up would cut it, and is not built yet, so the rows stand in ``signoff/pending``.
+   Both common modes settle in time at every locked corner and temperature end (row ``startup``), but the integrators' states do not. In the run ``signoff sim signoff/moret.toml startup`` of 2026-12-20 on the commit that records this (all three corners, both ends, and ss at 1.89 V), the states come back inside their settled range 470.6 ns after the supply settles at tt, 85 C, 604.0 ns at ss_cold, -40 C and 68.8 ns at ss_cold, 85 C, but 720.3 ns at ff_hot, -40 C and 689.7 ns at ff_hot, 85 C (both after the 20 ns ramp), 690.2 ns at ss_cold, 1.89 V, -40 C, and at tt, -40 C not within the 2 us run (845 ns read against the last 32 cycles, after the 500 ns ramp), against 687.5 ns.
+
+   The cause is one sequence at every corner. While the supply rises, the OTAs' outputs follow it up to about 1.4 V, because the first stage is starved and M5 is on. When the bias and the CMFB take hold, the outputs fall by about 0.5 V in a few tens of ns, and the integrating capacitors pull the virtual grounds with them to 0.5 to 0.6 V. There the lvt input pair has no tail headroom (tail node below 30 mV), xp and xn go to vdd, M5 turns off and M6 pulls both outputs to a few mV. The CMFB then has no authority, because it steers only the first-stage loads. The state holds for about 100 ns, until R_in and R_d1 (15 kohm in common mode, 45 ns with C1) bring the virtual grounds back. The two sides leave it at different times, so each integrator comes out with a differential state of 1 to 1.8 V, far beyond the +-0.4 V a side of its linear range. From there the second-order loop rings down in a large, slowly damped cycle of about 26 periods, for 25 to 40 periods, as the one-bit loop does from any overload: a short sampled simulation of the ideal loop with x2 clipping at 25 units, run outside the project on 2026-12-20 (the project's model comes in the next step), needed 19 to 47 periods from states of that size.
+
+   Three changes were tried on copies of the start-up deck, with the change in a copy of ``spice/moret.spice``; none is in the design. Each attempt is listed at the end.
 
 Plan targets not met
 --------------------
@@ -282,4 +292,10 @@ OTA loop unity-gain frequency, target 125 MHz
 Attempts at missed limits
 -------------------------
 
-None yet. The rows that are not met stand in ``signoff/pending`` because their part is not built.
+The specification's rows that are not met stand in ``signoff/pending`` because their part is not built yet. The project's row ``startup_states`` (DR-16) is missed, and the attempts below were made on it, on 2026-12-20, each on a copy of the start-up deck that ``signoff sim signoff/moret.toml startup`` wrote at tt, -40 C (500 ns ramp, run to 2 us), and for the third also at ff_hot, -40 C and 85 C (20 ns ramp). Without a change the states are not settled within the run (845 ns read against the last 32 cycles).
+
+1. Output common-mode keepers. An lvt pfet (8/0.5) from vcm to each OTA output, gated by that OTA's common-mode sense, to hold the outputs up when their common mode falls below about 0.45 V: 552 ns. The outputs still reach 0 V on one side, because the keepers act only once the common mode is already low and the virtual grounds are already below the input pair's range.
+2. Virtual-ground keepers. 30 kohm from each virtual ground to vcm: 349 ns; 15 kohm: 499 ns. The latch still happens (outputs near 0 V for about 100 ns), and the figure moves with where the ring-down starts, not with the keepers' strength. The resistors would also raise the OTA's noise gain and add their own noise, so they are not used. For comparison, with the references ramped with the supply, which the bench does not do (DR-10), the figure is 344 ns, for the same reason.
+3. A differential reset, studied with ideal switches across each integrator's outputs and across its virtual grounds, released at a set time after the supply settles. Released 450 ns after a 20 ns ramp at ff_hot, -40 C and 85 C, the states never leave their settled range, and the common modes settle in 489 and 476 ns. Released at 300 ns, before the common modes have settled, the states need 686 and 512 ns. At tt, -40 C with the 500 ns ramp, release at 200 ns gives 726 ns, and at 300 ns 444 ns. A reset released between about 450 and 650 ns after the supply settles therefore meets the row at these corners. It needs a supply detector and a cycle counter in transistors, which are not built in this step.
+
+The row stays in ``signoff/pending`` with the figures of the first entry of this section. It is not out of reach: the third attempt shows the mend, which comes in a later step.

@@ -106,7 +106,7 @@ The landed circuit was read as netlists and waveforms, with short runs of single
      - The start-up figure times only the common modes, so a loop still in overload, with both OTAs clipping symmetrically, passes it. In the same run the differential states swung beyond the OTAs' linear range until about 1.2 us.
      - serious
      - ``startup`` also times both integrators' differential states back inside their settled range (their span over the last 48 cycles, widened by half of it on each side and by 0.2 V at least), and fails when a state is still beyond 0.4 V a side at the end of the run.
-     - The project row ``startup_states`` holds that time within 687.5 ns at every corner and both temperature ends, and ``startup_states_high_supply`` at ss, 1.89 V, -40 C. The measurement is in place, but the overload itself is not mended: the rows are missed at tt, -40 C (845 ns) and at the high-supply crossing (690 ns) and stand in ``signoff/pending``.
+     - The project row ``startup_states`` holds that time within 687.5 ns at every corner and both temperature ends, and ``startup_states_high_supply`` at ss, 1.89 V, -40 C. The measurement is in place, but the overload itself is not mended: the rows are missed at tt, -40 C (845 ns), at ff_hot, -40 C and 85 C (720 and 690 ns) and at the high-supply crossing (690 ns), and stand in ``signoff/pending``. The cause, three attempts and the mend that a study shows (a reset of the integrators' states released after the common modes settle) are in the design notes.
    * - DR-17
      - The loop-delay error assumed 1.3 ns of OTA excess delay, while each integrator's measured excess delay lies between 0.79 and 1.23 ns over the corners, so the figure was off by up to 0.3 ns and named the wrong worst corners.
      - serious
