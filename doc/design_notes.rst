@@ -94,7 +94,7 @@ Spread of the delay D
    A first delay chain of minimum inverters with MIM loads spread by 0.70 to 1.57 times over the corners, which gave loop-delay errors of -0.47 and +0.87 ns. n1/p2 inverters loaded by MOS gate capacitors track the retiming latch and the DAC drivers, and the error was -0.24 to +0.28 ns at every corner and temperature, with D of 1.92 ns at tt. The delay is now set against each integrator's measured excess delay (see below).
 
 Loop-delay error from measured excess delays (DR-17)
-   The first cut set D against an assumed 1.3 ns of OTA excess delay. Each integrator's excess delay is now read from the phase of its response at 10 MHz (a point of the code sweep, at the code that the bench uses), and the two are weighted as the comparator sees them: the main DAC reaches x2 through both integrators with weight k1 k2 = 1 and through the second alone with weight k3 = 2.5, which are the coefficients of the z^-2 residue that each path leaves. In the CI run of the second cut the first integrator's excess delay lies between 0.93 and 1.48 ns, the second's between 0.78 and 1.21 ns, and the weighted figure between 1.05 ns (ff_hot, -40 C) and 1.63 ns (ss_cold, 85 C). The error is -0.28 to +0.27 ns at the locked corners.
+   The first cut set D against an assumed 1.3 ns of OTA excess delay. Each integrator's excess delay is now read from the phase of its response at 10 MHz (a point of the code sweep, at the code that the bench uses), and the two are weighted as the comparator sees them: the main DAC reaches x2 through both integrators with weight k1 k2 = 1 and through the second alone with weight k3 = 2.5, which are the coefficients of the z^-2 residue that each path leaves. In the CI run of 2026-12-20 on commit 6deb6b1 the first integrator's excess delay lies between 0.93 and 1.48 ns, the second's between 0.78 and 1.21 ns, and the weighted figure between 1.05 ns (ff_hot, -40 C) and 1.63 ns (ss_cold, 85 C). The error is -0.28 to +0.27 ns at the locked corners.
 
 DAC level error
    Output devices of 20 and 8 um dropped the levels by 9 and 5 mV, a 1.4 % gain error. At 100 and 40 um the drops are 1.7 and 1.0 mV.
@@ -277,7 +277,7 @@ Whole modulator
 ---------------
 
 Start-up overload (DR-16)
-   Both common modes settle in time at every locked corner and temperature end (row ``startup``), but the integrators' states do not. In the run ``signoff sim signoff/moret.toml startup`` of 2026-12-20 on the commit that records this (all three corners, both ends, and ss at 1.89 V), the states come back inside their settled range 470.6 ns after the supply settles at tt, 85 C, 604.0 ns at ss_cold, -40 C and 68.8 ns at ss_cold, 85 C, but 720.3 ns at ff_hot, -40 C and 689.7 ns at ff_hot, 85 C (both after the 20 ns ramp), 690.2 ns at ss_cold, 1.89 V, -40 C, and at tt, -40 C not within the 2 us run (845 ns read against the last 32 cycles, after the 500 ns ramp), against 687.5 ns.
+   Both common modes settle in time at every locked corner and temperature end (row ``startup``), but the integrators' states do not. In the run ``signoff sim signoff/moret.toml startup`` of 2026-12-20 (all three corners, both ends, and ss at 1.89 V), which the CI run of the same day on commit 6deb6b1 repeats to the digit, the states come back inside their settled range 470.6 ns after the supply settles at tt, 85 C, 604.0 ns at ss_cold, -40 C and 68.8 ns at ss_cold, 85 C, but 720.3 ns at ff_hot, -40 C and 689.7 ns at ff_hot, 85 C (both after the 20 ns ramp), 690.2 ns at ss_cold, 1.89 V, -40 C, and at tt, -40 C not within the 2 us run (845 ns read against the last 32 cycles, after the 500 ns ramp), against 687.5 ns.
 
    The cause is one sequence at every corner. While the supply rises, the OTAs' outputs follow it up to about 1.4 V, because the first stage is starved and M5 is on. When the bias and the CMFB take hold, the outputs fall by about 0.5 V in a few tens of ns, and the integrating capacitors pull the virtual grounds with them to 0.5 to 0.6 V. There the lvt input pair has no tail headroom (tail node below 30 mV), xp and xn go to vdd, M5 turns off and M6 pulls both outputs to a few mV. The CMFB then has no authority, because it steers only the first-stage loads. The state holds for about 100 ns, until R_in and R_d1 (15 kohm in common mode, 45 ns with C1) bring the virtual grounds back. The two sides leave it at different times, so each integrator comes out with a differential state of 1 to 1.8 V, far beyond the +-0.4 V a side of its linear range. From there the second-order loop rings down in a large, slowly damped cycle of about 26 periods, for 25 to 40 periods, as the one-bit loop does from any overload: a short sampled simulation of the ideal loop with x2 clipping at 25 units, run outside the project on 2026-12-20 (the project's model comes in the next step), needed 19 to 47 periods from states of that size.
 
