@@ -287,7 +287,13 @@ Plan targets not met
 --------------------
 
 OTA loop unity-gain frequency, target 125 MHz
-   The schematic now reaches 132.6 MHz at ss_cold, 85 C, code 0, and the drawn and extracted front 114.5 MHz, below the plan's target and above the binding 100 MHz.
+   In the CI run of 2026-12-20 on commit 6deb6b1 the drawn and extracted front reaches 115.5 MHz at ss_cold, 85 C, code 0, below the plan's target and above the binding 100 MHz; the second integrator, still a schematic with estimated wire loads, reaches 132.7 MHz. The first integrator's schematic, whose wire loads left it with the layout, reaches 134.4 MHz (``signoff sim signoff/moret_front.toml loop1 --schematic``, the same day).
+
+Power, target 4 mW
+   The same CI run reads 4.003 mW at tt (vdd 3.954, vrefp 0.069, vrefn -0.020 mW), 3 uW above the plan's target and well inside the 10 mW row. The 1.4 times larger second stages, which the drawn bank's load needed, added about 0.8 mW.
+
+One 300-cycle run in half the time
+   The aim was to halve the CPU time of one 300-cycle run against the landed bench. Side by side it takes 53 % of the landed transient (117.2 against 219.3 s, see Simulation time). The rest would have to come from the step control or the tolerances, which the DC transfer's accuracy depends on, so it was left there.
 
 Attempts at missed limits
 -------------------------

@@ -78,7 +78,7 @@ Corners are tt (1.80 V, 27 C), ss_cold (ss, 1.71 V, -40 C, resistors and capacit
 
 The code that each whole-circuit bench uses comes from an AC block run of both integrators at its own corner (10 at tt). The power is above the plan's 4 mW target by 3 uW, after the second stage of both OTAs was raised by 1.4 times for the drawn bank's load (see the design notes). The crossed corners (ss at 1.89 V, ff at 1.71 V, sf, fs, and the passives against the transistors) are run outside CI by `make crossed`; their table is in `doc/design_notes.rst`. Every block row is met there, and the states' start-up is missed at two of them.
 
-The states' start-up row is the one figure of this step that is missed. When the OTAs' common-mode loops take hold after the supply ramp, the outputs fall and drag the virtual grounds below the input pair's range, both outputs sit near 0 V for about 100 ns, and the loop then rings down from that overload for 25 to 40 periods. A study with ideal switches shows that a reset of the integrators' states, released after the common modes settle, meets the row; it is not built yet. The cause and the three attempts are in the design notes.
+The states' start-up rows are the circuit figures of this step that are missed. When the OTAs' common-mode loops take hold after the supply ramp, the outputs fall and drag the virtual grounds below the input pair's range, both outputs sit near 0 V for about 100 ns, and the loop then rings down from that overload for 25 to 40 periods. A study with ideal switches shows that a reset of the integrators' states, released after the common modes settle, meets the row; it is not built yet. The cause and the three attempts are in the design notes.
 
 ![output spectrum at tt](doc/sine_tt_spectrum.png)
 
@@ -116,7 +116,7 @@ The project needs ngspice, xschem, Magic, netgen, KLayout, the SKY130 PDK under 
 
 The CI run above took 1230 s on this 8-core machine. Its benches printed, in CPU time of ngspice: `dc_transfer` 17 runs and 63.7 minutes in all (the longest 4.2 minutes, ss_cold at 0 FS), `startup` 7 runs and 28.0 minutes (the longest 4.7), `sine` one run of 12.5 minutes, the longest single bench run, `dac_timing` 8.9 and 8.2 minutes in the two configurations, and `trim` 5.9 minutes. The whole-modulator transients take most of it, and their records cannot be shortened without cutting a row. Those benches add up to about 127 CPU-minutes, so on a 2-core machine CI would take about 70 minutes, an estimate from these figures and not a run, within the 120-minute limit.
 
-One 300-cycle run at tt now takes 117 s of transient analysis, against 219 s for the landed bench run beside it on the same machine: 53 % of it, short of the half that was aimed at. The landed bench ran its record twice; the other gains came from device bypass and a nodeset for the integrators' code sweep, against a heavier extracted front and a larger second stage. Where the steps and device evaluations go is in the design notes.
+One 300-cycle run at tt now takes 117 s of transient analysis, against 219 s for the landed bench run beside it on the same machine: 53 % of it, short of the half that was aimed at (listed in `signoff/pending`). The landed bench ran its record twice; the other gains came from device bypass and a nodeset for the integrators' code sweep, against a heavier extracted front and a larger second stage. Where the steps and device evaluations go is in the design notes.
 
 ## Layout of the tree
 
