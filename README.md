@@ -42,11 +42,11 @@ The figures come from the CI run of 2026-12-20 (`.ci/run` on a clean clone of co
 - `signoff/moret.toml` runs the whole modulator on transistors: moret_front drawn and extracted (capacitance only, parallel fingers merged), and the other blocks as xschem schematics with their estimated wire loads.
 - `signoff/moret_front.toml` runs the drawn first integrator alone on its extracted netlist, and checks its DRC (KLayout and Magic), LVS (netgen) and extraction.
 
-The schematic column for moret_front's rows is `signoff sim signoff/moret_front.toml loop1 dac_timing --schematic`, run on the same commit on 2026-12-20. That schematic has no wire loads, which left it when the layout was drawn.
+The schematic column for moret_front's rows is `signoff sim signoff/moret_front.toml loop1 dac_timing --schematic`, run on the same commit on 2026-12-20. That schematic has no wire loads, which left it when the layout was drawn. The column "with the front extracted" holds every figure of the CI run: moret_front's rows from either configuration (they agree to the digit), and all other rows from the whole modulator, whose other blocks are schematics. The worst case and the margin are those of that column.
 
 Corners are tt (1.80 V, 27 C), ss_cold (ss, 1.71 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.89 V, 85 C, resistors and capacitors low). The rows that run at both temperature ends were run at -40 C and 85 C at each corner. Each row gives its worst figure, where it occurs, and its margin to the limit. Rows marked "project" are the project's own, in `signoff/moret.toml`; the others are the specification's, in the locked `signoff/moret.limits.toml` and `signoff/moret_front.limits.toml`.
 
-| Figure | Limit | Schematic | Extracted front | Worst case | Margin | Bench |
+| Figure | Limit | Schematic of the front | With the front extracted | Worst case | Margin | Bench |
 |---|---|---|---|---|---|---|
 | First OTA's loop unity-gain frequency, codes 0 and 31 | at least 100 MHz at ss_cold | 134.4 MHz | 115.5 MHz | ss_cold, 85 C, code 0 | 15.5 MHz | `loop1` |
 | First OTA's differential phase margin | at least 55 deg | 65.0 deg | 62.5 deg | ff_hot, 85 C | 7.5 deg | `loop1` |
