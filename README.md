@@ -96,6 +96,17 @@ moret_front, the first integrator, is drawn by one Magic script (`layout/moret_f
 
 The layout is built into `build/layout/` by `make layout` and never committed; the PNG is drawn by `layout/plot.py` (`make doc/moret_front_layout.png`).
 
+## Planted faults
+
+Each is a patch in `tests/faults/` that signoff's faults check applies to a copy of the project; the check passes only if the named row or check then fails.
+
+| Fault | Where | Caught by |
+|---|---|---|
+| `miller_cap_on_first_stage`: the OTA's Miller capacitors strapped to xp and xn, past the nulling resistors, in schematic and layout alike | `moret_front.toml` | `ota_pm_int1` (38 deg at ff_hot, -40 C on the extracted front, in a run of 2026-12-20) |
+| `ota_quarter_miller_cap`: the Miller capacitors a quarter of their area in the schematic only | `moret_front.toml` | LVS of the drawn front |
+| `resistor_ends_swapped`: R_d1's vg ends taken in the wrong order in the layout script | `moret_front.toml` | LVS |
+| `delay_line_loads`: the delay line's MOS loads at 1.3 um in place of 5.3 um, so D shrinks from about 1.8 to 0.7 ns | `moret.toml` | `loop_delay_error` |
+
 ## Commands
 
 | Command | What it does |
