@@ -37,12 +37,12 @@ The target noise transfer function is (1 - z^-1)^2. The main DAC switches on clk
 
 ## Results
 
-The figures come from the CI run of 2026-12-20 (`.ci/run` on a clean clone of commit 6deb6b1, with `../shared` beside it), whose tables are `build/signoff/moret/spec/table.md` and `build/signoff/moret_front/spec/table.md`. Two configurations are judged:
+The figures come from the CI run of 2026-12-20 (`.ci/run` on a clean clone of commit 132b0ba, with `../shared` beside it; an earlier run on commit 6deb6b1 gave the same tables to the digit), whose tables are `build/signoff/moret/spec/table.md` and `build/signoff/moret_front/spec/table.md`. Two configurations are judged:
 
 - `signoff/moret.toml` runs the whole modulator on transistors: moret_front drawn and extracted (capacitance only, parallel fingers merged), and the other blocks as xschem schematics with their estimated wire loads.
 - `signoff/moret_front.toml` runs the drawn first integrator alone on its extracted netlist, and checks its DRC (KLayout and Magic), LVS (netgen) and extraction.
 
-The schematic column for moret_front's rows is `signoff sim signoff/moret_front.toml loop1 dac_timing --schematic`, run on the same commit on 2026-12-20. That schematic has no wire loads, which left it when the layout was drawn. The column "with the front extracted" holds every figure of the CI run: moret_front's rows from either configuration (they agree to the digit), and all other rows from the whole modulator, whose other blocks are schematics. The worst case and the margin are those of that column.
+The schematic column for moret_front's rows is `signoff sim signoff/moret_front.toml loop1 dac_timing --schematic`, run on commit 6deb6b1 on 2026-12-20, whose circuit is the same. That schematic has no wire loads, which left it when the layout was drawn. The column "with the front extracted" holds every figure of the CI run: moret_front's rows from either configuration (they agree to the digit), and all other rows from the whole modulator, whose other blocks are schematics. The worst case and the margin are those of that column.
 
 Corners are tt (1.80 V, 27 C), ss_cold (ss, 1.71 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.89 V, 85 C, resistors and capacitors low). The rows that run at both temperature ends were run at -40 C and 85 C at each corner. Each row gives its worst figure, where it occurs, and its margin to the limit. Rows marked "project" are the project's own, in `signoff/moret.toml`; the others are the specification's, in the locked `signoff/moret.limits.toml` and `signoff/moret_front.limits.toml`.
 
@@ -125,7 +125,7 @@ The project needs ngspice, xschem, Magic, netgen, KLayout, the SKY130 PDK under 
 
 ## Simulation time
 
-The CI run above took 1230 s on this 8-core machine. Its benches printed, in CPU time of ngspice: `dc_transfer` 17 runs and 63.7 minutes in all (the longest 4.2 minutes, ss_cold at 0 FS), `startup` 7 runs and 28.0 minutes (the longest 4.7), `sine` one run of 12.5 minutes, the longest single bench run, `dac_timing` 8.9 and 8.2 minutes in the two configurations, and `trim` 5.9 minutes. The whole-modulator transients take most of it, and their records cannot be shortened without cutting a row. Those benches add up to about 127 CPU-minutes, so on a 2-core machine CI would take about 70 minutes, an estimate from these figures and not a run, within the 120-minute limit.
+The CI run above took 1205 s on this 8-core machine. Its benches printed, in CPU time of ngspice: `dc_transfer` 17 runs and 61.2 minutes in all (the longest 4.3 minutes, ss_cold at +0.5 FS), `startup` 7 runs and 25.2 minutes (the longest 4.0), `sine` one run of 12.8 minutes, the longest single bench run, `dac_timing` 9.9 and 6.9 minutes in the two configurations, and `trim` 5.0 minutes. The whole-modulator transients take most of it, and their records cannot be shortened without cutting a row. Those benches add up to about 121 CPU-minutes, so on a 2-core machine CI would take about 70 minutes, an estimate from these figures and not a run, within the 120-minute limit.
 
 One 300-cycle run at tt now takes 117 s of transient analysis, against 219 s for the landed bench run beside it on the same machine: 53 % of it, short of the half that was aimed at (listed in `signoff/pending`). The landed bench ran its record twice; the other gains came from device bypass and a nodeset for the integrators' code sweep, against a heavier extracted front and a larger second stage. Where the steps and device evaluations go is in the design notes.
 
