@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := $(wildcard layout/*.tcl)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists layout test signoff modulator crossed testtone clean
+.PHONY: all netlists layout model test signoff modulator crossed testtone clean
 
 all: netlists layout
 
@@ -36,11 +36,19 @@ build/extracted/moret_front_merged.spice: build/layout/moret_front.gds $(NETLIST
 	signoff extract layout/extract.toml moret_front
 	$(PYTHON) -m moret.extraction build/extracted/moret_front.spice $@
 
+model: build/model/moret_model
+
+# Verilator's own make runs in build/model/obj, so the binary is named by its full path
+build/model/moret_model: model/moret_model.sv
+	@mkdir -p build/model
+	verilator --binary -O3 --build-jobs 1 -CFLAGS -O2 --Mdir build/model/obj -o $(CURDIR)/$@ $< >build/model/build.log 2>&1 \
+	  || { cat build/model/build.log; exit 1; }
+
 doc/moret_front_layout.png: build/layout/moret_front.gds layout/plot.py
 	$(PYEXE) layout/plot.py $< $@
 
 # the configurations run side by side, each into its own log, which is printed when both are done
-test: netlists layout
+test: netlists layout model
 	$(PYTHON) -m pytest -q tests
 	@for config in $(CONFIGS); do name=$$(basename $$config .toml); \
 	  ( signoff run $$config >build/$$name.run.log 2>&1; echo $$? >build/$$name.run.status ) & done; wait
