@@ -71,10 +71,11 @@ cr r 0 15f
 crb rb 0 15f
 
 .control
-save clk clks r rb q qb mainp mainn vrefp vrefn
+save clk clks r rb q qb mainp mainn dirp dirn vrefp vrefn
 tran 5p 140n 0 10p
 
 let main = v(mainp) - v(mainn)
+let direct = v(dirp) - v(dirn)
 let half = supply / 2
 let first = 3
 let edges = 4
@@ -83,7 +84,9 @@ let delay = vector(edges)
 let dirsign = vector(edges)
 let cq = vector(edges)
 let dclks = vector(edges)
+let ddirect = vector(edges)
 let level = vector(4)
+let dlevel = vector(4)
 let droop_p = 0
 let droop_n = 0
 let ref_glitch = 0
@@ -109,6 +112,8 @@ while k lt edges
   let delay[k] = tmid - tc
   let cq[k] = (tr + trb) / 2 - tc
   let dclks[k] = ts - tc
+  meas tran tdirect when direct=0 cross=1 from=$&ts to=$&tend
+  let ddirect[k] = tdirect - ts
   let dirsign[k] = vend gt vstart
 
   meas tran glitch_p max vrefp_dev from=$&tc to=$&tend
@@ -125,6 +130,15 @@ while k lt edges
   meas tran vn find v(mainn) at=$&tlate
   meas tran vrp find v(vrefp) at=$&tlate
   meas tran vrn find v(vrefn) at=$&tlate
+  meas tran vdp find v(dirp) at=$&tlate
+  meas tran vdn find v(dirn) at=$&tlate
+  if vdp gt vdn
+    let dlevel[0] = vdp
+    let dlevel[3] = vdn
+  else
+    let dlevel[1] = vdp
+    let dlevel[2] = vdn
+  end
   if vend gt vstart
     let level[0] = vp
     let level[3] = vn
@@ -170,10 +184,16 @@ let main_p_high = level[0]
 let main_p_low = level[1]
 let main_n_high = level[2]
 let main_n_low = level[3]
+let direct_p_high = dlevel[0]
+let direct_p_low = dlevel[1]
+let direct_n_high = dlevel[2]
+let direct_n_low = dlevel[3]
+let direct_delay_ns = 1e9 * mean(ddirect)
 let droop_p_mv = droop_p
 let droop_n_mv = droop_n
 let ref_glitch_mv = ref_glitch
 print settle_ns t_cq_ns t_dac_ns d_ns edge_mismatch_ps toggles
 print main_p_high main_p_low main_n_high main_n_low droop_p_mv droop_n_mv ref_glitch_mv
+print direct_p_high direct_p_low direct_n_high direct_n_low direct_delay_ns
 
 .endc

@@ -3,14 +3,15 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from moret import blocks, measure, modulator, ngspice  # noqa: E402
+from moret import blocks, design, measure, model, modulator, ngspice, parameters  # noqa: E402
 
 CYCLES = 300
 WINDOW = 256
 
 vin = float(os.environ["SIGNOFF_VIN_FS"])
 context = ngspice.Context(os.environ["SIGNOFF_DIR"])
-code = blocks.nearest_code(blocks.integrator_sweep(context))
+ugfs = blocks.integrator_sweep(context)
+code = blocks.nearest_code(ugfs)
 bits, found = modulator.transient(context, CYCLES, {"code": code, "vin_fs": vin}, name="dc_transfer", window=WINDOW)
 mean = measure.sinc2_mean(bits, WINDOW)
 first, second = modulator.swings(found)
@@ -26,4 +27,16 @@ print(f"tran_cpu_s = {found['cpu_s']:.1f}")
 print(f"tran_timepoints = {found['timepoints']:.0f}")
 print(f"tran_rejected = {found['rejected']:.0f}")
 print(f"tran_iterations = {found['iterations']:.0f}")
+
+# the model of this die at the same code and input
+values, _ = parameters.collect(context, code, ugfs)
+die = parameters.die(values)
+for line in model.lines(die):
+    print(f"model_{line}")
+run = model.run(die, code, model.Stimulus(vin_v=vin * design.FULL_SCALE), CYCLES, 0, 1, context.folder, "model_dc_transfer")
+model_mean = measure.sinc2_mean(run.bits, WINDOW)
+print(f"model_mean_fs = {model_mean:.6f}")
+print(f"model_error_fs_pct = {100 * (model_mean - mean):.4f}")
+print(f"model_x1_peak_v = {run.x1_peak_v:.4f}")
+print(f"model_x2_peak_v = {run.x2_peak_v:.4f}")
 print(f"cpu_s = {ngspice.children_cpu_s():.1f}")
