@@ -24,8 +24,11 @@ picked = trim.pick_on_model(die, folder / "captures")
 code = picked.code
 print(f"code = {code}")
 print(f"code_block = {code_block}")
-for scanned, reading in sorted(picked.crossing.items()):
+for scanned, reading in sorted(picked.readings.items()):
     print(f"reading_code{scanned}_db = {reading:.4f}")
+low, high = sorted(picked.crossing)
+print(f"crossing_low_code = {low}")
+print(f"crossing_high_code = {high}")
 print(f"target_db = {trim.TARGET_DB:.4f}")
 print(f"codes_read = {len(picked.readings)}")
 

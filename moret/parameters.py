@@ -50,9 +50,14 @@ quit
 .endc
 """
 
-# half the ramp of the quantizer's own bench, 0.5 mV a period, to keep the run short
-COMPARATOR_RAMP = ((".param vspan=20m", ".param vspan=10m"), (".param ramp_cycles=40", ".param ramp_cycles=20"),
+# a third of the ramp of the quantizer's own bench, 0.71 mV a period, to keep the run short
+COMPARATOR_RAMP = ((".param vspan=20m", ".param vspan=10m"), (".param ramp_cycles=40", ".param ramp_cycles=14"),
                    ("tran 10p $&tstop 0 10p", "tran 20p $&tstop 0 20p"))
+
+# one rising and one falling edge of the dac bench, which reads four
+TIMING_EDGES = (("let first = 3", "let first = 2"), ("let edges = 4", "let edges = 2"), ("tran 5p 140n 0 10p", "tran 5p 80n 0 10p"),
+                (".include integrator_fixture.spice", f".include {BENCHES / 'integrator_fixture.spice'}"),
+                (".include trim_sources.spice", f".include {BENCHES / 'trim_sources.spice'}"))
 
 # open loop with its next stage, driven past both limits
 OTA_LIMIT = """vvdd vdd 0 {vdd}
@@ -185,7 +190,7 @@ def ota_runs(context, name="model_ota"):
 
 def timing_runs(context, code, name="model_timing"):
     """Settled dac levels under their loads and the edges of both dac paths against the sampling edge."""
-    body = f".param code={code}\n.include {BENCHES / 'dac_timing.spice'}\n"
+    body = f".param code={code}\n* dac_timing.spice\n" + deck_body(BENCHES / "dac_timing.spice", TIMING_EDGES)
     values = ngspice.values(ngspice.run(context.deck(f"{name} at {context.corner}", body, ("moret_front.spice",)),
                                         context.folder, name))
     return {
