@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := $(wildcard layout/*.tcl)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists layout model test signoff modulator crossed testtone clean
+.PHONY: all netlists layout model test signoff modulator crossed testtone plots clean
 
 all: netlists layout
 
@@ -65,6 +65,10 @@ testtone: netlists
 # each block's bench at the crossed corners, outside CI; writes build/crossed/table.md
 crossed: netlists
 	$(PYTHON) -m moret.crossed --out build/crossed
+
+# the datasheet's plots from the last whole run's spec folder
+plots:
+	$(PYTHON) -m moret.plots datasheet build/signoff/moret/spec --out doc
 
 clean:
 	rm -rf build
