@@ -2,7 +2,7 @@
 
 .include ../spice/moret.spice
 
-.param code=12 vin_fs=0 tone_fs=0 tone_hz=250k test_en=0 test_fs=0 test_hz=1.5e6
+.param code=16 vin_fs=0 tone_fs=0 tone_hz=250k test_en=0 test_fs=0 test_hz=1.5e6
 .param period=15.625n supply_start=1 ramp=1n
 
 * supply: constant, or a ramp from supply_start*vdd for the start-up bench

@@ -17,20 +17,21 @@ set array_vss_y 7.2
 set array_driver_y 0.9
 
 # nets of the core columns, bottom row first; p nets sit on x1n, n nets on x1p
+# C_fix is 28 units a side: the spares that it leaves end four of its columns, point-symmetric about the centre
 set array_columns {
     {vgp vgp vgp vgp vgp vgp vgp vgp}
     {sw4p sw4p sw4p sw4p sw4p sw4p sw4p sw4p}
     {vgn vgn vgn vgn vgn vgn vgn vgn}
-    {vgn vgn vgn vgn vgn vgn vgn vgn}
+    {sparen vgn vgn vgn vgn vgn vgn sparen}
     {sw4n sw4n sw4n sw4n sw4n sw4n sw4n sw4n}
-    {vgp vgp vgp vgp vgp vgp vgp vgp}
+    {sparep vgp vgp vgp vgp vgp vgp sparep}
     {sw3p sw2n sw1p sw3p sw3p sw1p sw2n sw3p}
     {sw3n sw3n sw2p sw0p sparep sw2p sw3n sw3n}
     {sw3n sw3n sw2p sparen sw0n sw2p sw3n sw3n}
     {sw3p sw2n sw1n sw3p sw3p sw1n sw2n sw3p}
-    {vgp vgp vgp vgp vgp vgp vgp vgp}
+    {sparep vgp vgp vgp vgp vgp vgp sparep}
     {sw4n sw4n sw4n sw4n sw4n sw4n sw4n sw4n}
-    {vgn vgn vgn vgn vgn vgn vgn vgn}
+    {sparen vgn vgn vgn vgn vgn vgn sparen}
     {vgn vgn vgn vgn vgn vgn vgn vgn}
     {sw4p sw4p sw4p sw4p sw4p sw4p sw4p sw4p}
     {vgp vgp vgp vgp vgp vgp vgp vgp}
@@ -117,7 +118,7 @@ proc array_units {} {
             set net [lindex $nets $row]
             set y [array_y [expr {$row + 1}]]
             if {[string match spare* $net]} {
-                array_shorted spare_$column $x $y
+                array_shorted spare_${column}_$row $x $y
             } else {
                 device sky130_fd_pr__cap_mim_m3_1 unit_${column}_$row $x $y w 5.69 l 5.69
             }

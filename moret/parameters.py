@@ -118,10 +118,14 @@ def path_ratios(folder, name):
             raise ngspice.SimulationError(f"{name}_{kind}.txt holds no single ac point")
         return complex(row[1], row[2]), complex(row[3], row[4]), complex(row[5], row[6])
 
-    x1_input, x2_input, _ = read("input")
-    x1_dac, x2_dac, main = read("dac")
-    first = -x1_dac / (x1_input * main)
-    second = (x1_dac - x2_dac * x1_input / x2_input) / main
+    # x1 = a u + b m and x2 = c x1 + d m, where m is the dac node's own voltage: it moves in the input's run
+    # too, because integrator 2's virtual ground is far from virtual at the huge x2 of an open dc loop
+    x1_input, x2_input, main_input = read("input")
+    x1_dac, x2_dac, main_dac = read("dac")
+    b = x1_dac / main_dac
+    a = x1_input - b * main_input
+    c, d = np.linalg.solve(np.array([[x1_input, main_input], [x1_dac, main_dac]]), np.array([x2_input, x2_dac]))
+    first, second = -b / a, -d / c
     for ratio in (first, second):
         if not np.isfinite(ratio) or ratio.real <= 0 or abs(ratio.imag) > 0.05 * ratio.real:
             raise ngspice.SimulationError(f"a dac path ratio of {ratio:.4g} is no resistor ratio; check the dac's polarity")

@@ -19,8 +19,8 @@ xrdn1 rdn_1 rdn_2 vss sky130_fd_pr__res_high_po w=1.41 l=31.36
 xrdn2 rdn_2 rdn_3 vss sky130_fd_pr__res_high_po w=1.41 l=31.36
 xrdn3 rdn_3 vgn vss sky130_fd_pr__res_high_po w=1.41 l=31.36
 
-xcfixp vgp x2n sky130_fd_pr__cap_mim_m3_1 w=5.69 l=5.69 mult=32 m=32
-xcfixn vgn x2p sky130_fd_pr__cap_mim_m3_1 w=5.69 l=5.69 mult=32 m=32
+xcfixp vgp x2n sky130_fd_pr__cap_mim_m3_1 w=5.69 l=5.69 mult=28 m=28
+xcfixn vgn x2p sky130_fd_pr__cap_mim_m3_1 w=5.69 l=5.69 mult=28 m=28
 
 xbankp x2n vgp vcm t0 t1 t2 t3 t4 vdd vss moret_capbank
 xbankn x2p vgn vcm t0 t1 t2 t3 t4 vdd vss moret_capbank
@@ -28,6 +28,10 @@ xbankn x2p vgn vcm t0 t1 t2 t3 t4 vdd vss moret_capbank
 * estimated wire loads
 cwvgp vgp vss 20f
 cwvgn vgn vss 20f
+* coupling across C2 as the drawn front's array has it across C1: 134 fF of top-plate routing over the
+* bottom plates, and about 45 fF from the switch nodes of the bits that are on at the nominal code
+cwcp vgp x2n 180f
+cwcn vgn x2p 180f
 cwx2p x2p vss 80f
 cwx2n x2n vss 80f
 .ends

@@ -33,20 +33,21 @@ def test_bank_fit_needs_codes_and_finite_values():
         parameters.bank_fit(ugfs, 0)
 
 
-def write_drives(folder, name, x1_input, x2_input, x1_dac, x2_dac, main):
+def write_drives(folder, name, x1_input, x2_input, x1_dac, x2_dac, main, main_input=0.0):
     header = "frequency x1r x1i x2r x2i mr mi"
-    for kind, values in (("input", (x1_input, x2_input, 1.0)), ("dac", (x1_dac, x2_dac, main))):
+    for kind, values in (("input", (x1_input, x2_input, main_input)), ("dac", (x1_dac, x2_dac, main))):
         row = [1e5] + [part for value in values for part in (complex(value).real, complex(value).imag)]
         (folder / f"{name}_{kind}.txt").write_text(header + "\n" + " ".join(f"{value:.12e}" for value in row) + "\n")
 
 
-@pytest.mark.parametrize("first, second", [(1.02, 0.43), (0.97, 0.45)])
-def test_path_ratios_from_the_drives(tmp_path, first, second):
-    h1, h2, main = -17.7j, -40.7j, 0.98
-    x1_input, x2_input = h1, h1 * h2
+@pytest.mark.parametrize("first, second, main_input", [(1.02, 0.43, 0), (0.97, 0.45, 0), (1.0, 0.434, 0.027 + 0.028j)])
+def test_path_ratios_from_the_drives(tmp_path, first, second, main_input):
+    h1, h2, main = -17.7j, -40.7j, 0.82 - 0.02j
+    x1_input = h1 * (1 - first * main_input)
+    x2_input = h2 * (x1_input - second * main_input)
     x1_dac = -h1 * first * main
     x2_dac = h2 * (x1_dac - second * main)
-    write_drives(tmp_path, "drives", x1_input, x2_input, x1_dac, x2_dac, main)
+    write_drives(tmp_path, "drives", x1_input, x2_input, x1_dac, x2_dac, main, main_input)
     assert parameters.path_ratios(tmp_path, "drives") == pytest.approx((first, second), rel=1e-9)
 
 
