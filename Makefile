@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := $(wildcard layout/*.tcl)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists layout model test signoff modulator crossed testtone plots clean
+.PHONY: all netlists layout model test signoff modulator crossed testtone tracking plots clean
 
 all: netlists layout
 
@@ -61,6 +61,11 @@ modulator: netlists
 # the test tone read through the whole modulator, 1024 cycles at tt, outside CI
 testtone: netlists
 	signoff sim signoff/moret.toml testtone --corner tt
+
+# the test tone read on transistors at the picked code and four codes to each side, beside the model, outside
+# CI; writes build/tracking/table.md
+tracking: netlists layout model
+	$(PYTHON) -m moret.tracking --out build/tracking
 
 # each block's bench at the crossed corners, outside CI; writes build/crossed/table.md
 crossed: netlists

@@ -1,7 +1,7 @@
 MORET sine at -6 dBFS, 1024 cycles after 64 to settle, design code
 .include modulator_bench.spice
-* code 11 lies nearest design in the typical block run, as dc_transfer prints at tt
-.param tone_fs=0.5 tone_hz=250k code=11
+* code 12 lies nearest design in the typical block run, as dc_transfer prints at tt
+.param tone_fs=0.5 tone_hz=250k code=12
 
 * integrators and virtual grounds start at vcm, so the first cycles are in the linear range
 .ic v(xdut.x1p)=0.9 v(xdut.x1n)=0.9 v(xdut.x2p)=0.9 v(xdut.x2n)=0.9
