@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := $(wildcard layout/*.tcl)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists layout model test signoff modulator crossed testtone tracking plots clean
+.PHONY: all netlists layout model test signoff modulator crossed testtone tracking sndr-study plots clean
 
 all: netlists layout
 
@@ -66,6 +66,11 @@ testtone: netlists
 # CI; writes build/tracking/table.md
 tracking: netlists layout model
 	$(PYTHON) -m moret.tracking --out build/tracking
+
+# the peak SNDR of each corner's die from the CI run, as built and with the changes that could lift it, outside
+# CI; writes build/sndr_study/table.md
+sndr-study: model
+	$(PYTHON) -m moret.sndr_study build/signoff/moret/spec/sndr/* --out build/sndr_study
 
 # each block's bench at the crossed corners, outside CI; writes build/crossed/table.md
 crossed: netlists

@@ -124,6 +124,25 @@ def write_parameters(path, parameters, code, stimulus, samples, settle, seed):
     Path(path).write_text("\n".join(text) + "\n")
 
 
+def read_parameters(path):
+    """The die and the code of a parameter file that run wrote: (Parameters, code)."""
+    table = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
+        parts = line.split()
+        if len(parts) != 2:
+            raise ModelError(f"{path}: line {number} is not 'name value'")
+        try:
+            table[parts[0]] = float(parts[1])
+        except ValueError:
+            raise ModelError(f"{path}: line {number} holds no number") from None
+    names = [field.name for field in fields(Parameters)]
+    missing = [name for name in names + ["code"] if name not in table]
+    if missing:
+        raise ModelError(f"{path}: no {', '.join(missing)}")
+    die = {name: int(table[name]) if name == "steps" else table[name] for name in names}
+    return Parameters(**die), int(table["code"])
+
+
 def simulate(parameter_file, out, trace=None):
     """Run the binary on a written parameter file; ModelError names whatever failed."""
     if not BINARY.is_file():
