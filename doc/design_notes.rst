@@ -75,6 +75,12 @@ MIM capacitance in the extraction
 Simulator behaviour
    Without ``set ngbehavior=hsa`` ngspice ignores the m = 0.5 of the kit's resistor parasitic capacitors, which doubles them, and reads the OTA's crossover about 7 % low. signoff and ``moret.ngspice`` both set it.
 
+Bank range at the slow corner
+   With the plan's 32 fixed units (the bank spanning 0.727 to 1.432 of the design capacitance), the trim at 27 C of the ss die found no crossing: code 0 read -33.232 dB against the target of -33.249 dB (``signoff sim signoff/moret.toml sndr --corner ss_cold`` on the tree of commit 5909882, 2026-12-20). The die's RC at 27 C, the OTAs' gain loss and the extraction's coupling across C1 (see the next entry) left it needing 0.71 of the design capacitance. C_fix is now 28 units a side in both integrators, so the bank spans 0.636 to 1.341 and the nominal code is 16. The freed units are shorted spares at the ends of four C_fix columns, point-symmetric about the array's centre. The procedure then picks code 3 at ss, 12 at tt and 26 at ff (sndr runs at ss_cold and ff_hot, and the trim run at tt, on the tree of commit 188858f).
+
+Integrators 5 % apart
+   One code serves both integrators (DR-12), but at tt the extracted first integrator read -7.4 % of its design unity-gain frequency at the nominal code and the schematic second -2.6 %. The procedure centres their product, so one integrator was left 4.2 % off at one mismatch seed (``signoff sim signoff/moret.toml trim --corner tt``, tree of commit 5909882: -0.72 and +4.16 % at code 11). The extraction puts 129 to 138 fF from each virtual ground to the far output of the first integrator, most of it the MIM count of the entry above, and about 37 fF from each switch node of bit 4 and 15 fF from those of bit 3 to the outputs, which add across C1 when the bit is on. That is about 6 % of C1 at the nominal code. The second integrator's schematic carried none of it. Its estimated wire loads now carry 180 fF across C2 on each side, as the drawn twin shows, until it is drawn. At tt the two integrators then read -7.7 and -8.1 % before trim and +1.8 and +0.3 % after, at all four seeds within 0.3 % (tree of commit 188858f).
+
 Quantizer, clock and DAC
 ------------------------
 
@@ -272,6 +278,15 @@ Crossed corners
      - 653
 
 The states' start-up is missed at two crossings. At ss_high_supply, -40 C, the states come back 690 ns after a 20 ns ramp, and at sf, -40 C, 714 ns after a 500 ns ramp, against 687.5 ns. In both the states reach 1.1 to 1.6 V after the ramp and the loop's recovery from that overload is slow. The first case is kept as the row ``startup_states_high_supply`` (ss_cold at 1.89 V, -40 C), and both stand in ``signoff/pending``, not mended yet. The loop-delay error is met at every crossing but with 6 to 8 ps to spare at the passives crossings, where the delay line D follows the transistors and the integrators' excess delay follows the resistors and capacitors. The first run of the states' figure read 1137 ns at ss_passives_low, 85 C, where the states never left +-0.28 V: at zero input the idle pattern slips now and then beyond the span of the last 48 cycles. The settled range is now widened by at least 0.2 V, and the figures in the table are those of the same waveforms read that way. ``ota_dc``, ``ota_noise`` and ``ota_startup`` have no rows. Their figures are in the table file, and the OTA's stand-in settles at every crossing, to within 11 mV of vcm.
+
+Model
+-----
+
+Parameters from block runs
+   Each bench that runs the model collects its parameters at its own corner, temperature and seed (``moret.parameters``): the bank's time constants for the fixed part and each bit, fitted by least squares to the integrators' AC unity-gain frequencies at all 32 codes, so the OTAs' mean gain loss is inside them; the excess delays from the phase at 10 MHz (DR-17); the DAC path ratios and the virtual-ground offsets from an AC and an operating-point run of both integrators; the OTA's DC gain and output limit; the settled DAC levels and both DAC edges from the first two edges of the ``dac_timing`` deck; the summer's weights and time constant from its bench; the comparator's offset and hysteresis from a ramp of a third of its bench's length; and the integrators' input-referred noise from .noise at 100 kHz and 1 MHz, an estimate, because ngspice's devices are silent in a transient. These runs take about 50 CPU-s at a corner. The bank fit misses no code by more than 0.01 %.
+
+DAC path ratio read 2.7 % high at ss_cold
+   The first cut read R_in/R_d1 as the first integrator's response to the references over its response to the input, with the DAC node's AC taken as zero in the input's run. In that run the second integrator's output is some hundreds of volts of AC (its DC loop is open at 100 kHz), its virtual ground is far from virtual, and R_d2 carries 0.04 V to the DAC node. At ss_cold that made the ratio 1.027 and the model's DC transfer 1.2 % FS low against the transistors (``signoff sim signoff/moret.toml dc_transfer --corner ss_cold --samples 0``, 2026-12-20). The ratios are now solved from both runs with the DAC node's own voltage in each: 1.0000 and 0.4340 at every corner.
 
 Whole modulator
 ---------------

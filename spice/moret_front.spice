@@ -27,7 +27,7 @@ xrdn2 rdn_2 rdn_3 vss sky130_fd_pr__res_high_po w=1.41 l=31.36
 xrdn3 rdn_3 vgn vss sky130_fd_pr__res_high_po w=1.41 l=31.36
 
 * fixed part of C1, 28 units (mult scales the mismatch draw); bottom plate on the OTA output. 28, not the
-* plan's 32, because the array's own coupling adds about 2.6 units and the slow die at 27 C must still find
+* plan's 32, because the extraction adds about 2.6 units across C1 and the slow die at 27 C must still find
 * its code above code 0
 xcfixp vgp x1n sky130_fd_pr__cap_mim_m3_1 w=5.69 l=5.69 mult=28 m=28
 xcfixn vgn x1p sky130_fd_pr__cap_mim_m3_1 w=5.69 l=5.69 mult=28 m=28

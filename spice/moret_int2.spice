@@ -28,8 +28,9 @@ xbankn x2p vgn vcm t0 t1 t2 t3 t4 vdd vss moret_capbank
 * estimated wire loads
 cwvgp vgp vss 20f
 cwvgn vgn vss 20f
-* coupling across C2 as the drawn front's array has it across C1: 134 fF of top-plate routing over the
-* bottom plates, and about 45 fF from the switch nodes of the bits that are on at the nominal code
+* coupling across C2 as the drawn front's extraction has it across C1: 134 fF from each virtual ground to the
+* far output, most of it the extractor's count of metal4 over the bottom plate inside each MIM unit, and about
+* 45 fF from the switch nodes of the bits that are on at the nominal code
 cwcp vgp x2n 180f
 cwcn vgn x2p 180f
 cwx2p x2p vss 80f
