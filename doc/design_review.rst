@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification by reviewers who had no part in it and were given only those two documents. They worked each case by hand and with short sampled-domain and continuous-time models of the loop; no circuit was simulated in the review. Every finding below was fixed in the plan before design work started, and no limit of the specification was changed. The last column names the bench or test that shows the fix, and says where that bench comes with a part that is not built yet (the real-number model, the trim procedure or the drawn core). Those entries stand in ``signoff/pending`` until the part lands.
+The plan was read against the specification by reviewers who had no part in it and were given only those two documents. They worked each case by hand and with short sampled-domain and continuous-time models of the loop; no circuit was simulated in the review. Every finding below was fixed in the plan before design work started, and no limit of the specification was changed. The last column names the bench or test that shows the fix.
 
 .. list-table::
    :header-rows: 1
@@ -16,17 +16,17 @@ The plan was read against the specification by reviewers who had no part in it a
      - A code sweep multiplies the die's RC (0.73 to 1.31 of design) by the bank's 0.72 to 1.43, so the loop sees 0.51 to 1.9. Below about 0.7 it is unstable, the NTF reading against code is U-shaped on an ff die, and "closest to target" picked code 1 instead of 25 for some tone phases. An argmin over readings with a NaN returns the NaN.
      - blocker
      - The scan starts at code 31 and steps down, stops at the first reading at or below target and returns the nearer of the bracketing pair. It fails on no crossing, a non-finite reading, all-equal readings or overload. The model clips at each OTA's output limit.
-     - Picker tests with U-shaped, NaN and all-equal series in both orders, and the trim rows at ff_hot with four seeds. Both come with the trim procedure and the model.
+     - ``tests/test_trim.py`` feeds the picker U-shaped, NaN, all-equal and no-crossing series in both orders, and the model's overload flag is tested against scaled dies. The trim rows run at ff_hot, ss_cold and tt with four seeds.
    * - DR-2
      - The main DAC switches t_cq after the clock and each OTA adds about 1.3 ns of excess delay, so the pulse starts later than one period. The direct path cannot cancel the z^-2 residue: 1 ns costs about 1.4 dB and 0.1 T makes the loop unstable.
      - serious
      - The StrongARM is clocked by clk delayed by D, matched to the main path's delay at typical, and the effective delay error is held within 0.5 ns at every corner.
-     - The project row ``loop_delay_error`` holds ``dac_timing``'s effective delay error within 0.5 ns at every corner at -40 C and 85 C, and ``sine`` shows the converted tone at tt. The model takes the delay when it lands.
+     - The project row ``loop_delay_error`` holds ``dac_timing``'s effective delay error within 0.5 ns at every corner at -40 C and 85 C, and ``sine`` shows the converted tone at tt. The model takes the measured excess delays and both DAC edges at its bench's corner.
    * - DR-3
      - With R_in = 10 kohm and scaling at exact design RC, C1 is about 6.9 pF and there is no room for the trim step plus the drift at -40 C. At effective RC 0.958 x2 grows 22 to 45 % and passes the OTA's linear range at ss_cold.
      - serious
      - Swing is set for effective RC 0.95, 1.71 V and -2 dBFS with 25 % headroom: k1 = 0.174, R_in = R_d1 = 30 kohm, C1 = 3.0 pF.
-     - ``dc_transfer`` prints each OTA's output swing at every corner. The state peaks at ss_cold come with the model.
+     - ``dc_transfer`` prints each OTA's output swing at every corner, and the model's state peaks beside them (``model_x1_peak_v``, ``model_x2_peak_v``).
    * - DR-4
      - At ss, -40 C and 1.71 V a standard nfet at the 0.9 V virtual ground has almost no overdrive, so the bank switches miss their R_on and a standard input pair has no tail headroom.
      - serious
@@ -46,17 +46,17 @@ The plan was read against the specification by reviewers who had no part in it a
      - The main DAC draws about 50 uA from each reference. Through a 50 ohm bench source that is 2.5 mV per level, 0.25 to 0.75 % FS of gain error, which the model could not represent.
      - serious
      - References come from a 10 ohm source, the DAC current times source and shared on-resistance stays within 1 mV per pin, and the model takes the settled DAC levels and OTA 1 offset from block runs.
-     - ``dc_transfer`` at +-0.5 FS, and ``dac_timing``, which prints the settled levels and whose reference droop the project rows ``reference_droop_p`` and ``reference_droop_n`` hold within 1 mV. ``model_agreement`` comes with the model.
+     - ``dc_transfer`` at +-0.5 FS, and ``dac_timing``, which prints the settled levels and whose reference droop the project rows ``reference_droop_p`` and ``reference_droop_n`` hold within 1 mV. The model takes the settled levels and the virtual-ground offsets from its block runs, and ``model_agreement`` holds its DC transfer within 0.5 % FS of the transistors'.
    * - DR-8
      - Finite GBW costs an active-RC integrator 3 to 5 % of its gain in band, so a target read from an ideal model leaves integrator 2 about 4.7 % low at tt.
      - serious
-     - Design unity-gain frequency is k fs/(2 pi). The procedure's target is the ideal loop's reading, so the code absorbs the mean loss. The bank spans 0.727 to 1.432.
-     - The trim rows at every process corner, with the procedure.
+     - Design unity-gain frequency is k fs/(2 pi). The procedure's target is the ideal loop's reading, so the code absorbs the mean loss. The bank spans 0.727 to 1.432; it was later moved down to 0.636 to 1.341, because the slow die at 27 C found no code (design notes, Bank range at the slow corner).
+     - The trim rows at every process corner, with the code that the procedure picks on each die's model.
    * - DR-9
      - A 1.5 MHz tone is 3/128 fs and a 2 MHz tone fs/32, so the reading depends on the tone's phase (0.34 dB, about 2 % of RC), and a 0.05 FS DC level puts its idle tone beside them.
      - serious
      - The test tone sits on a bin that no small fraction of fs divides, and the DC level keeps its idle tone at least 50 bins away.
-     - A procedure test that reads one die at several tone phases and expects one code. It comes with the procedure.
+     - ``tests/test_trim.py`` reads one die on the model at four tone phases and expects one code, and checks that the dither's idle tone and its harmonics lie at least 50 bins from the tone.
    * - DR-10
      - The start-up deck ran 1.5 us, too short for a slow ramp plus the limit, and references present while vdd is low forward-bias a DAC pfet whose well sits at vdd.
      - minor
@@ -121,4 +121,4 @@ The landed circuit was read as netlists and waveforms, with short runs of single
      - The test-tone reading through 1024 samples is within the capture's noise, so it cannot show that the reading tracks the integrators' RC.
      - minor
      - The tracking is shown on the model with the trim procedure's 2^16-sample captures. The 1024-cycle transistor record is kept as ``make testtone``, outside CI.
-     - Comes with the model and the trim procedure.
+     - The trim bench prints every reading of the scan on each die's model. ``make tracking`` reads the tone on transistors at three codes beside the model, outside CI (design notes, Test-tone reading on transistors).
