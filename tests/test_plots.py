@@ -4,21 +4,10 @@ import numpy as np
 import pytest
 
 from moret import bitstream, design, plots
+from reference_loop import modulate
 
 EXTRACTED = "* The cells of bench x\n* moret_front, extracted by the project\n.subckt moret_front a b\n.ends\n"
 SCHEMATIC = "* The cells of bench x\n.subckt moret_ota a b\n.ends\n"
-
-
-def modulate(signal):
-    """Second-order discrete-time modulator, 0/1 output."""
-    first = second = 0.0
-    out = np.empty(len(signal), dtype=int)
-    for k, value in enumerate(signal.tolist()):
-        decision = 1.0 if second >= 0 else -1.0
-        first += value - decision
-        second += first - decision
-        out[k] = decision > 0
-    return out
 
 
 def sine(count, tone_bin, amplitude=0.5):

@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from moret import bitstream, design, model, trim
+from reference_loop import modulate
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -31,18 +32,6 @@ def ff_die():
     series.update({9: TARGET - 5.0, 8: TARGET - 3.1, 7: TARGET - 2.0, 6: TARGET - 1.2, 5: TARGET - 0.6,
                    4: TARGET - 0.3, 3: TARGET - 0.1, 2: TARGET - 0.04, 1: TARGET - 0.001, 0: TARGET + 0.5})
     return series
-
-
-def modulate(signal):
-    """Second-order discrete-time modulator, (1 - z^-1)^2 noise shaping, 0/1 output."""
-    first = second = 0.0
-    out = np.empty(len(signal), dtype=int)
-    for k, value in enumerate(signal.tolist()):
-        decision = 1.0 if second >= 0 else -1.0
-        first += value - decision
-        second += first - decision
-        out[k] = decision > 0
-    return out
 
 
 def tone_record(amplitude, phase=0.3):

@@ -1,0 +1,162 @@
+MORET datasheet
+===============
+
+MORET is a second-order continuous-time delta-sigma modulator macro for SKY130 at 1.8 V. It converts a 1 MHz baseband channel at 64 MHz with a one-bit quantizer, an oversampling ratio of 32. The loop filter is two active-RC integrators in a feedback structure, and a 5-bit MIM bank behind each integrator capacitor is set once per die from a test-tone reading, so the integrators' unity-gain frequencies land within a few percent of design over process.
+
+Design
+------
+
+The noise transfer function is (1 - z^-1)^2. The sampled loop filter is z^-1 (2 + (3z - 2)/(z - 1)^2): one full period of loop delay, a direct path of gain 2 summed passively at the comparator input, and the impulse-invariant image of 2.5/(sT) + 1/(sT)^2 for an NRZ pulse.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Block
+     - Contents
+   * - Integrator 1
+     - Fully differential two-stage Miller OTA with continuous-time CMFB, R_in = R_d1 = 30 kohm, C1 = 28 fixed units plus the bank. Drawn and extracted (moret_front).
+   * - Integrator 2
+     - The same OTA, R_2 = 13.02 kohm from x1, R_d2 = 30 kohm from the main DAC, C2 as C1. Schematic with estimated wire loads.
+   * - Bank
+     - 1, 2, 4, 8 and 16 units of 68.2 fF per side, lvt switches at the virtual-ground side, the off plates tied to vcm. With the fixed part it spans 0.636 to 1.341 of the design capacitance of 44 units; one code serves both integrators.
+   * - Quantizer
+     - StrongARM comparator clocked D after clk, NAND SR latch, master-slave retiming latch on clk, dout buffer.
+   * - DAC
+     - Main NRZ driver from the retiming latch into both integrators; direct driver of gain 2 from the SR latch into the summer.
+   * - Summer
+     - R_a from x2, R_b from the direct DAC and R_t from the test pins, with the test path tied to vcm when test_en is low.
+
+The main DAC switches one period after the comparator samples. The StrongARM is clocked by clk delayed by D, which matches the retiming latch's clock-to-output, the DAC driver and the OTAs' excess delay, so the effective loop delay stays within 0.5 ns of one period at every corner.
+
+Pins and operating conditions
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 22 50
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.71 to 1.89 V
+     - analog, clock and logic supply
+   * - vinp, vinn
+     - input
+     - vcm +- 0.5 V
+     - input; full scale (FS) is +-1.0 V differential, equal to vrefp - vrefn
+   * - vrefp, vrefn
+     - input
+     - 1.40 V, 0.40 V
+     - DAC references
+   * - vcm
+     - input
+     - 0.90 V
+     - common mode for the CMFB, the banks and the test path
+   * - ibias
+     - input
+     - 20 uA into the pin
+     - master bias
+   * - clk
+     - input
+     - CMOS, 64 MHz, 50 %
+     - sampling clock
+   * - trim0 to trim4
+     - input
+     - CMOS
+     - bank code, trim0 the least significant bit; code 0 is the smallest capacitance
+   * - test_en
+     - input
+     - CMOS
+     - high connects testp and testn to the summing node
+   * - testp, testn
+     - input
+     - vcm +- 0.5 V
+     - test tone
+   * - dout
+     - output
+     - CMOS
+     - retimed bitstream, 1 for a positive input; it changes just after the rising edge of clk and is read on the falling edge
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Condition
+     - Range
+   * - Supply vdd
+     - 1.71 to 1.89 V
+   * - Junction temperature
+     - -40 to 85 C
+   * - Reference source impedance
+     - at most 10 ohm on vrefp and vrefn, 10 ohm on vcm
+   * - Input source impedance
+     - 50 ohm per side (each ohm adds 0.0033 % of gain error against R_in)
+   * - Clock
+     - 64 MHz, 50 % duty, edges of about 100 ps
+   * - dout load
+     - about 50 fF
+
+Electrical characteristics
+--------------------------
+
+@CHARACTERISTICS@
+
+Curves
+------
+
+.. figure:: sndr_amplitude.png
+
+   SNDR in 1 MHz against input amplitude at each corner, on the model trimmed at 27 C, with thermal noise (@RUN@, ``sndr``).
+
+.. figure:: spectrum_tt.png
+
+   Output spectrum at tt: the transistor record of ``sine`` (1024 samples, front extracted) and the model's record at -6 dBFS beside it (@RUN@).
+
+.. figure:: trim_readings.png
+
+   Test-tone reading against code on each corner's model at 27 C, with the target and the picked code (@RUN@, ``trim``).
+
+.. figure:: trim_error.png
+
+   Each integrator's unity-gain frequency error before trim (nominal code) and after trim (picked code), at each corner and mismatch seed, on transistors with the front extracted (@RUN@, ``trim``).
+
+.. figure:: moret_front_layout.png
+
+   moret_front, the drawn first integrator: OTA lower right, the MIM array with C_fix and both banks at the top, R_in and R_d1 below it and the DAC drivers to the left.
+
+Trim procedure
+--------------
+
+The code is set once per die on a tester. The procedure reads the noise transfer function at one frequency from a tone injected at the comparator input, and steps the code down from 31 until the reading reaches that of the ideal loop.
+
+1. Hold vin at a DC level of 27.1 mV differential (vinp = 0.91355 V, vinn = 0.88645 V). Its idle tone lies at 867 kHz, 643 bins from the test tone. A round level such as 20 or 30 mV locks the loop into a periodic pattern and moves the reading by 0.14 to 0.26 dB.
+2. Set test_en high and drive testp - testn with a sine of 1 V amplitude differential (0.5 V per pin about vcm) at 1531 fs / 2^16 = 1.4951 MHz. The bin is odd, so the tone meets the clock at every phase over the capture, and the reading does not depend on the tone's phase.
+3. For each code, from 31 down: set trim0 to trim4, wait at least 1024 clock periods, and capture 2^16 samples of dout on the falling edge of clk. Store each capture in a bitstream file (``moret-bitstream 1 samples=65536 fs=64000000`` on the first line, then the bits as 0 and 1, 64 a line).
+4. Run ``python3 -m moret.trim 31=die_code31.bits 30=die_code30.bits ...``. It reads each capture's tone level at bin 1531 (Hann window) over the tone's amplitude, prints each reading and the picked code as ``code = N``, and exits with status 2 and a one-line reason on a short, garbled or missing capture. A tester may stop capturing at the first code whose reading is at or below the target; the command reads only the codes that the scan reaches.
+5. Program the picked code into trim0 to trim4 and set test_en low.
+
+The target is -33.249 dB, the reading of the ideal loop at the same capture. The scan returns the nearer, in dB, of the first code at or below the target and the code above it. It fails, and the die is rejected, when no code reaches the target (including code 31 already at or below it), when a reading is not finite, when all readings are equal, or when a capture holds more than 15 equal bits in a row, which marks an overloaded loop. Codes whose effective RC falls below about 0.7 of design make the loop unstable, and their readings can land near target, so the scan never starts from the low end.
+
+Application notes
+-----------------
+
+References and common mode
+   The main DAC draws about 50 uA from vrefp and into vrefn in every period, switching at each decision. A 10 ohm source keeps the settled droop under 0.5 mV at every corner, and a decoupling capacitor at the pins absorbs the switching glitch. Any droop is a gain error of the whole converter: 1 mV on each reference is 0.2 % FS. vcm sets the common mode of both integrators, the banks' off plates and the test path, and carries little current; a 10 ohm source is enough.
+
+Bias
+   ibias takes 20 uA into the pin from a current source referred to vdd. Every bias current of both OTAs and their CMFB amplifiers is mirrored from it, so its tolerance moves the OTAs' speed but no coefficient of the loop.
+
+Input
+   The input sees R_in = 30 kohm per side into a virtual ground. The driver's source impedance adds to R_in and scales the converter's gain by R_in / (R_in + R_source).
+
+Power-up
+   After the supply ramp, both common modes settle within about 440 ns, but the integrators' states can take longer to leave their start-up overload (see Limits not met). Data from the first 1.1 us after the supply reaches its value should be discarded.
+
+Limits not met
+--------------
+
+@UNMET@
