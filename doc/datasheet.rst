@@ -103,26 +103,215 @@ Pins and operating conditions
 Electrical characteristics
 --------------------------
 
-@CHARACTERISTICS@
+Every figure below comes from the CI run of 2026-12-20 on commit 7a6ee08 (``signoff run signoff/moret.toml`` and ``signoff/moret_front.toml``). Corners are tt (1.80 V, 27 C), ss_cold (ss, 1.71 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.89 V, 85 C, resistors and capacitors low); rows marked -40 and 85 C were run at both ends at each corner, and the trim rows at 27 C. The source says what was simulated: the model; the extracted front (the drawn first integrator alone, or the whole modulator whose front is extracted); transistors (the whole modulator with the front extracted and the other blocks as schematics); or a schematic block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 14 12 12 12 10 9 7
+
+   * - Parameter
+     - Condition
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+     - Source
+     - Bench
+   * - Peak SNDR in 1 MHz, trimmed at 27 C, with thermal noise
+     - tone 251 kHz, -8 to -0.5 dBFS
+     - 55.71 dB at -6.0 dBFS
+     - 55.86 dB at -5.5 dBFS
+     - 55.59 dB at -5.5 dBFS
+     - at least 58 dB, not met
+     - model
+     - ``sndr``
+   * - Code picked by the procedure
+     - 27 C, four seeds
+     - 12
+     - 3
+     - 26, 27
+     - 
+     - model
+     - ``trim``
+   * - Integrator 1 unity-gain frequency after trim
+     - 27 C, four seeds
+     - +1.66 to +1.92 %
+     - +1.01 to +1.26 %
+     - -0.97 to +1.11 %
+     - -4 to 4 %
+     - extracted
+     - ``trim``
+   * - Integrator 2 unity-gain frequency after trim
+     - 27 C, four seeds
+     - -0.12 to +0.40 %
+     - -1.96 to -1.46 %
+     - -0.23 to +1.49 %
+     - -4 to 4 %
+     - schematic
+     - ``trim``
+   * - Integrator 1 and 2 before trim, nominal code 16
+     - 27 C, four seeds
+     - -7.7 and -8.5 %
+     - -28.3 and -28.9 %
+     - +23.5 and +22.6 %
+     - 
+     - extracted, schematic
+     - ``trim``
+   * - Drift to either temperature end, code held
+     - from 27 C
+     - -3.3 and -3.4 %
+     - -3.3 and -3.4 %
+     - -3.3 and -3.3 %
+     - 
+     - extracted, schematic
+     - ``trim``
+   * - DC transfer error, sinc2 mean of 256 of 300 cycles
+     - -0.5, 0, +0.5 FS
+     - -0.073 to +0.049 % FS
+     - -0.085 to +0.049 % FS
+     - -0.024 to +0.037 % FS
+     - -1 to 1 % FS
+     - transistors
+     - ``dc_transfer``
+   * - DC transfer error with mismatch
+     - +-0.5 FS, four seeds
+     - -0.256 to +0.293 % FS
+     - 
+     - 
+     - -1 to 1 % FS
+     - transistors
+     - ``dc_transfer``
+   * - Model DC transfer minus the transistors'
+     - -0.5, 0, +0.5 FS
+     - -0.073 to +0.085 % FS
+     - -0.061 to +0.122 % FS
+     - -0.147 to +0.122 % FS
+     - -0.5 to 0.5 % FS
+     - model, transistors
+     - ``dc_transfer``
+   * - Tone amplitude error
+     - -6 dBFS, 250 kHz, 1024 cycles
+     - +0.103 % FS
+     - 
+     - 
+     - -1 to 1 % FS
+     - transistors
+     - ``sine``
+   * - SNDR of that record (1024 samples)
+     - 
+     - 54.6 dB
+     - 
+     - 
+     - 
+     - transistors
+     - ``sine``
+   * - Power, net of all pins
+     - 0 FS
+     - 4.01 mW (vdd 3.959, vrefp 0.069, vrefn -0.020 mW)
+     - 
+     - 
+     - at most 10 mW
+     - transistors
+     - ``dc_transfer``
+   * - OTA 1 loop unity-gain frequency
+     - codes 0 and 31, -40 and 85 C
+     - 
+     - 111.9 MHz
+     - 
+     - at least 100 MHz
+     - extracted
+     - ``loop1``
+   * - OTA 1 phase margin, differential and common mode
+     - -40 and 85 C
+     - 67.5 and 65.2 deg
+     - 72.1 and 68.2 deg
+     - 63.8 and 61.4 deg
+     - at least 55 deg
+     - extracted
+     - ``loop1``
+   * - OTA 2 loop unity-gain frequency
+     - codes 0 and 31, -40 and 85 C
+     - 
+     - 131.2 MHz
+     - 
+     - at least 100 MHz
+     - schematic
+     - ``loop2``
+   * - OTA 2 phase margin, differential and common mode
+     - -40 and 85 C
+     - 70.4 and 69.9 deg
+     - 66.2 and 72.5 deg
+     - 67.3 and 66.5 deg
+     - at least 55 deg
+     - schematic
+     - ``loop2``
+   * - Clock edge to main DAC output settled within 1 %
+     - -40 and 85 C
+     - 0.67 ns
+     - 0.83 ns
+     - 0.56 ns
+     - at most 3.9 ns
+     - extracted
+     - ``dac_timing``
+   * - Effective loop-delay error
+     - -40 and 85 C
+     - -0.241 to +0.043 ns
+     - -0.093 to +0.254 ns
+     - -0.287 to -0.032 ns
+     - -0.5 to 0.5 ns
+     - transistors
+     - ``dac_timing``
+   * - Supply settled to both output common modes within 25 mV
+     - 20 and 500 ns ramps, -40 and 85 C
+     - 321 ns
+     - 395 ns
+     - 434 ns
+     - at most 687.5 ns
+     - transistors
+     - ``startup``
+   * - Supply settled to both integrators' states in range
+     - 20 and 500 ns ramps, -40 and 85 C
+     - 714 ns
+     - 1055 ns
+     - 690 ns
+     - at most 687.5 ns, not met
+     - transistors
+     - ``startup``
+   * - Reference droop, 10 ohm source
+     - -40 and 85 C
+     - 0.40 mV
+     - 0.36 mV
+     - 0.47 mV
+     - at most 1 mV
+     - transistors
+     - ``dac_timing``
+   * - Input-referred noise density, integrator 1 (estimate from .noise)
+     - 100 kHz and 1 MHz, 27 C
+     - 46 nV/rtHz
+     - 49 nV/rtHz
+     - 43 nV/rtHz
+     - 
+     - extracted
+     - ``trim``
 
 Curves
 ------
 
 .. figure:: sndr_amplitude.png
 
-   SNDR in 1 MHz against input amplitude at each corner, on the model trimmed at 27 C, with thermal noise (@RUN@, ``sndr``).
+   SNDR in 1 MHz against input amplitude at each corner, on the model trimmed at 27 C, with thermal noise (CI run of 2026-12-20 on commit 7a6ee08, ``sndr``).
 
 .. figure:: spectrum_tt.png
 
-   Output spectrum at tt: the transistor record of ``sine`` (1024 samples, front extracted) and the model's record at -6 dBFS beside it (@RUN@).
+   Output spectrum at tt: the transistor record of ``sine`` (1024 samples, front extracted) and the model's record at -6 dBFS beside it (CI run of 2026-12-20 on commit 7a6ee08, ``sine`` and ``sndr``).
 
 .. figure:: trim_readings.png
 
-   Test-tone reading against code on each corner's model at 27 C, with the target and the picked code (@RUN@, ``trim``).
+   Test-tone reading against code on each corner's model at 27 C, with the target and the picked code (CI run of 2026-12-20 on commit 7a6ee08, ``trim``).
 
 .. figure:: trim_error.png
 
-   Each integrator's unity-gain frequency error before trim (nominal code) and after trim (picked code), at each corner and mismatch seed, on transistors with the front extracted (@RUN@, ``trim``).
+   Each integrator's unity-gain frequency error before trim (nominal code) and after trim (picked code), at each corner and mismatch seed, on transistors with the front extracted (CI run of 2026-12-20 on commit 7a6ee08, ``trim``).
 
 .. figure:: moret_front_layout.png
 
@@ -159,4 +348,11 @@ Power-up
 Limits not met
 --------------
 
-@UNMET@
+Peak SNDR, 58 dB
+   Out of reach. One bit, the (1 - z^-1)^2 noise transfer and an oversampling ratio of 32 give the ideal loop a peak of 56 to 57.5 dB before any circuit loss, and 55.66 dB on the ``sndr`` bench's own sweep. The trimmed model reads 55.59 to 55.86 dB over the corners, within 0.1 dB of the ideal loop or above it. Picking the code at the corner's temperature, ideal loop timing and ideal OTAs were tried on the model and lift nothing beyond the scatter of a single-tone figure (design notes, Attempts at missed limits).
+
+Start-up of the integrators' states, 687.5 ns (project row)
+   Missed at ss_cold, 85 C (1055 ns), tt, -40 C (714 ns) and ff_hot, 85 C (690 ns). When the common-mode loops take hold after the supply ramp, the outputs fall, pull the virtual grounds below the input pair's range, and the loop rings down from that overload. A reset of the integrators' states released after the common modes settle meets the row in a study with ideal switches; it is not built in this release.
+
+Plan targets
+   The first OTA's loop unity-gain frequency is 111.9 MHz against the plan's 125 MHz target (the row's 100 MHz is met), and the power is 4.01 mW against the plan's 4 mW target (the row's 10 mW is met).

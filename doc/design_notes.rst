@@ -298,14 +298,16 @@ Start-up overload (DR-16)
 
    Three changes were tried on copies of the start-up deck, with the change in a copy of ``spice/moret.spice``; none is in the design. Each attempt is listed at the end.
 
+   After the bank change of commit 188858f the ends that miss moved, as a ring-down from a chaotic start does. In the CI run of 2026-12-20 on commit 7a6ee08 the states need 1054.9 ns at ss_cold, 85 C (20 ns ramp), 714.1 ns at tt, -40 C (500 ns ramp) and 689.9 ns at ff_hot, 85 C (20 ns ramp), and meet the row at ff_hot, -40 C (628.2 ns), ss_cold, -40 C (656.3 ns), tt, 85 C (497.4 ns) and at ss, 1.89 V, -40 C (643.2 ns), where they missed before.
+
 Plan targets not met
 --------------------
 
 OTA loop unity-gain frequency, target 125 MHz
-   In the CI run of 2026-12-20 on commit 6deb6b1 the drawn and extracted front reaches 115.5 MHz at ss_cold, 85 C, code 0, below the plan's target and above the binding 100 MHz; the second integrator, still a schematic with estimated wire loads, reaches 132.7 MHz. The first integrator's schematic, whose wire loads left it with the layout, reaches 134.4 MHz (``signoff sim signoff/moret_front.toml loop1 --schematic``, the same day).
+   In the CI run of 2026-12-20 on commit 6deb6b1 the drawn and extracted front reaches 115.5 MHz at ss_cold, 85 C, code 0, below the plan's target and above the binding 100 MHz; the second integrator, still a schematic with estimated wire loads, reaches 132.7 MHz. With the bank moved down four units (commit 188858f) code 0 holds less capacitance, and the CI run of the same day on commit 7a6ee08 reads 111.9 and 131.2 MHz. The first integrator's schematic, whose wire loads left it with the layout, reaches 134.4 MHz (``signoff sim signoff/moret_front.toml loop1 --schematic``, the same day).
 
 Power, target 4 mW
-   The same CI run reads 4.003 mW at tt (vdd 3.954, vrefp 0.069, vrefn -0.020 mW), 3 uW above the plan's target and well inside the 10 mW row. The 1.4 times larger second stages, which the drawn bank's load needed, added about 0.8 mW.
+   The CI run on commit 7a6ee08 reads 4.009 mW at tt (vdd 3.959, vrefp 0.069, vrefn -0.020 mW); the one on commit 6deb6b1 read 4.003 mW at tt (vdd 3.954, vrefp 0.069, vrefn -0.020 mW), 3 uW above the plan's target and well inside the 10 mW row. The 1.4 times larger second stages, which the drawn bank's load needed, added about 0.8 mW.
 
 One 300-cycle run in half the time
    The aim was to halve the CPU time of one 300-cycle run against the landed bench. Side by side it takes 53 % of the landed transient (117.2 against 219.3 s, see Simulation time). The rest would have to come from the step control or the tolerances, which the DC transfer's accuracy depends on, so it was left there.
@@ -313,10 +315,20 @@ One 300-cycle run in half the time
 Attempts at missed limits
 -------------------------
 
-The specification's rows that are not met stand in ``signoff/pending`` because their part is not built yet. The project's row ``startup_states`` (DR-16) is missed, and the attempts below were made on it, on 2026-12-20, each on a copy of the start-up deck that ``signoff sim signoff/moret.toml startup`` wrote at tt, -40 C (500 ns ramp, run to 2 us), and for the third also at ff_hot, -40 C and 85 C (20 ns ramp). Without a change the states are not settled within the run (845 ns read against the last 32 cycles).
+Peak SNDR (the specification's 58 dB)
+   One bit, the (1 - z^-1)^2 noise transfer and OSR 32 give the ideal loop a peak SQNR of 56 to 57.5 dB near -2.5 dBFS over tones from 0.2 to 0.9 MHz (the architecture, section Loop). The ``sndr`` bench reads one tone on bin 257 of 2^16 (251 kHz) and sweeps the amplitude from -8 to -0.5 dBFS in 0.5 dB steps; on that sweep the ideal loop peaks at 55.66 dB, and single-tone figures scatter by about +-0.5 dB from one amplitude, tone or die to the next. The trimmed model with thermal noise reads 55.71 dB at tt, 55.86 dB at ss_cold and 55.59 dB at ff_hot in the CI run of 2026-12-20 on commit 7a6ee08, within 0.1 dB of the ideal loop or above it. The attempts below were made on it; ``make sndr-study`` reran the second and third on the model of each corner's die from that CI run (``build/sndr_study/table.md``, 2026-12-20).
 
-1. Output common-mode keepers. An lvt pfet (8/0.5) from vcm to each OTA output, gated by that OTA's common-mode sense, to hold the outputs up when their common mode falls below about 0.45 V: 552 ns. The outputs still reach 0 V on one side, because the keepers act only once the common mode is already low and the virtual grounds are already below the input pair's range.
-2. Virtual-ground keepers. 30 kohm from each virtual ground to vcm: 349 ns; 15 kohm: 499 ns. The latch still happens (outputs near 0 V for about 100 ns), and the figure moves with where the ring-down starts, not with the keepers' strength. The resistors would also raise the OTA's noise gain and add their own noise, so they are not used. For comparison, with the references ramped with the supply, which the bench does not do (DR-10), the figure is 344 ns, for the same reason.
-3. A differential reset, studied with ideal switches across each integrator's outputs and across its virtual grounds, released at a set time after the supply settles. Released 450 ns after a 20 ns ramp at ff_hot, -40 C and 85 C, the states never leave their settled range, and the common modes settle in 489 and 476 ns. Released at 300 ns, before the common modes have settled, the states need 686 and 512 ns. At tt, -40 C with the 500 ns ramp, release at 200 ns gives 726 ns, and at 300 ns 444 ns. A reset released between about 450 and 650 ns after the supply settles therefore meets the row at these corners. It needs a supply detector and a cycle counter in transistors, which are not built in this step.
+   1. The bank moved down four units and the second integrator loaded as the drawn first one is (commit 188858f, see Bank range at the slow corner and Integrators 5 % apart). Before it, ``signoff sim signoff/moret.toml sndr`` read 55.40 dB at tt (tree of commit 1809ad3) and 55.03 dB at ss_cold (tree of commit 5909882, with C_fix at 30 units; with the plan's 32 the procedure found no code at ss), and a run at ff_hot the same morning, before the change, read 55.85 dB. After it, the CI run reads 55.71, 55.86 and 55.59 dB.
+   2. The code picked on the die at the corner's own temperature, as a start-up calibration would: 55.71 dB at tt (the same code, 12), 55.70 dB at ss_cold (code 4 for 3) and 55.48 dB at ff_hot (code 25 for 26). The 3.3 % drift of the integrators with the code held costs nothing measurable.
+   3. The loop's timing made ideal (no excess delay, main DAC edge exactly one period after the sample, no summer lag): 55.18, 54.82 and 56.04 dB; and on top of that ideal OTAs (no output limit, no gain loss beyond the fitted bank, no offset, no comparator hysteresis): 55.17, 54.96 and 56.01 dB. Neither lifts the peak beyond the scatter of a single-tone estimate, so the circuit's losses are not what holds it below 58 dB.
 
-The row stays in ``signoff/pending`` with the figures of the first entry of this section. It is not out of reach: the third attempt shows the mend, which comes in a later step.
+   The row stands in ``signoff/pending`` with these figures; the best, 55.86 dB at ss_cold, is 2.14 dB short. No change of the circuit that keeps the specification's noise transfer, one bit and OSR 32 reaches 58 dB.
+
+Start-up of the states (project row, DR-16)
+   The project's row ``startup_states`` is missed, and the attempts below were made on it, on 2026-12-20, each on a copy of the start-up deck that ``signoff sim signoff/moret.toml startup`` wrote at tt, -40 C (500 ns ramp, run to 2 us), and for the third also at ff_hot, -40 C and 85 C (20 ns ramp). Without a change the states are not settled within the run (845 ns read against the last 32 cycles).
+
+   1. Output common-mode keepers. An lvt pfet (8/0.5) from vcm to each OTA output, gated by that OTA's common-mode sense, to hold the outputs up when their common mode falls below about 0.45 V: 552 ns. The outputs still reach 0 V on one side, because the keepers act only once the common mode is already low and the virtual grounds are already below the input pair's range.
+   2. Virtual-ground keepers. 30 kohm from each virtual ground to vcm: 349 ns; 15 kohm: 499 ns. The latch still happens (outputs near 0 V for about 100 ns), and the figure moves with where the ring-down starts, not with the keepers' strength. The resistors would also raise the OTA's noise gain and add their own noise, so they are not used. For comparison, with the references ramped with the supply, which the bench does not do (DR-10), the figure is 344 ns, for the same reason.
+   3. A differential reset, studied with ideal switches across each integrator's outputs and across its virtual grounds, released at a set time after the supply settles. Released 450 ns after a 20 ns ramp at ff_hot, -40 C and 85 C, the states never leave their settled range, and the common modes settle in 489 and 476 ns. Released at 300 ns, before the common modes have settled, the states need 686 and 512 ns. At tt, -40 C with the 500 ns ramp, release at 200 ns gives 726 ns, and at 300 ns 444 ns. A reset released between about 450 and 650 ns after the supply settles therefore meets the row at these corners. It needs a supply detector and a cycle counter in transistors, which are not built in this step.
+
+   The row stays in ``signoff/pending`` with the figures of the CI run above (see Start-up overload). It is not out of reach: the third attempt shows the mend, which comes in a later step.
