@@ -297,6 +297,8 @@ Every figure below comes from the CI run of 2026-12-20 on commit 7a6ee08 (``sign
 Curves
 ------
 
+The curves are drawn by ``make plots`` (``python3 -m moret.plots datasheet``) from the bench output of the CI run; the layout by ``layout/plot.py``.
+
 .. figure:: sndr_amplitude.png
 
    SNDR in 1 MHz against input amplitude at each corner, on the model trimmed at 27 C, with thermal noise (CI run of 2026-12-20 on commit 7a6ee08, ``sndr``).

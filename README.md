@@ -90,7 +90,7 @@ moret_front, the first integrator, is drawn by one Magic script (`layout/moret_f
 ![moret_front layout](doc/moret_front_layout.png)
 
 - The OTA (145.1 x 83 um, lower right) has its input pair as a common-centroid quad with dummies, mirrors and loads beside their references, and its two halves, with their Miller capacitors and nulling resistors, mirrored about the centre line.
-- C_fix and both trim banks form one array of 5.69 um MIM units (top) with a ring of dummy units. The two sides are interleaved in common centroid, each binary bit is spread across the array, and the bank switches sit in a row below it, beside their bits.
+- C_fix (28 units a side) and both trim banks form one array of 5.69 um MIM units (top) with a ring of dummy units; the ten array positions that they leave free hold shorted spares. The two sides are interleaved in common centroid, each binary bit is spread across the array, and the bank switches sit in a row below it, beside their bits.
 - R_in and R_d1 are res_high_po segments of 1.41 um, interdigitated, with dummies at both ends (lower middle), and the DAC drivers sit next to them (left).
 
 The layout is built into `build/layout/` by `make layout` and never committed; the PNG is drawn by `layout/plot.py` (`make doc/moret_front_layout.png`).
