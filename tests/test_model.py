@@ -26,7 +26,7 @@ def hann(count):
 
 
 def noise_transfer(result, hz, half=4):
-    """Mean over the bins around hz of S / (S - V), where s - v is the quantizer's error in plan units."""
+    """Mean over the bins around hz of S / (S - V), where s - v is the quantizer's error in normalised units."""
     decisions = 2.0 * result.bits - 1
     error = decisions - result.comparator_input / UNIT
     window = hann(len(decisions))
@@ -36,8 +36,8 @@ def noise_transfer(result, hz, half=4):
     return np.mean(output[bins] / quantizer[bins])
 
 
-def plan_loop(level, count):
-    """The plan's loop in plan units for a DC input, with k3 = R_2 C / T as the ideal parameters give it."""
+def sampled_loop(level, count):
+    """The sampled loop in normalised units for a DC input, with k3 = R_2 C / T as the ideal parameters give it."""
     k3 = design.R_2 * design.C_DESIGN / design.PERIOD
     x1 = x2 = 0.0
     last = 1.0
@@ -54,9 +54,9 @@ def plan_loop(level, count):
 
 # ideal loop
 
-def test_ideal_loop_follows_the_plan_equations(tmp_path):
+def test_ideal_loop_follows_the_sampled_equations(tmp_path):
     result = capture(tmp_path, stimulus=model.Stimulus(vin_v=0.1234), samples=4096, settle=0, trace=True)
-    bits, inputs = plan_loop(0.1234, 4096)
+    bits, inputs = sampled_loop(0.1234, 4096)
     assert np.array_equal(result.bits, bits)
     # the gain of 1e12 leaks a little of x1, and x2 sums that, so the two drift apart slowly
     assert np.max(np.abs(result.comparator_input / UNIT - inputs)) < 1e-6
@@ -74,7 +74,7 @@ def test_noise_transfer_is_second_order(tmp_path, steps):
             f"{hz / 1e6} MHz: {20 * np.log10(abs(ratio)):+.3f} dB, {np.degrees(np.angle(ratio)):+.2f} deg from (1 - z^-1)^2"
 
 
-# The sampled-domain plan loop reads 55.1 dB on this tone; over tones from 0.2 to 0.9 MHz and their phases
+# The sampled-domain loop reads 55.1 dB on this tone; over tones from 0.2 to 0.9 MHz and their phases
 # it reads 53.1 to 56.7 dB at -3 dBFS.
 def test_sndr_at_minus_3_dbfs(tmp_path):
     stimulus = model.Stimulus(tone_v=10 ** (-3 / 20), tone_hz=TONE_BIN * FS / COUNT)
