@@ -288,6 +288,9 @@ Parameters from block runs
 DAC path ratio read 2.7 % high at ss_cold
    The first cut read R_in/R_d1 as the first integrator's response to the references over its response to the input, with the DAC node's AC taken as zero in the input's run. In that run the second integrator's output is some hundreds of volts of AC (its DC loop is open at 100 kHz), its virtual ground is far from virtual, and R_d2 carries 0.04 V to the DAC node. At ss_cold that made the ratio 1.027 and the model's DC transfer 1.2 % FS low against the transistors (``signoff sim signoff/moret.toml dc_transfer --corner ss_cold --samples 0``, 2026-12-20). The ratios are now solved from both runs with the DAC node's own voltage in each: 1.0000 and 0.4340 at every corner.
 
+Test-tone reading on transistors (DR-19)
+   ``make tracking`` ran on 2026-12-20 on commit d952ebf, whose circuit is that of the CI run on 7a6ee08. At tt, with the front extracted, the procedure picked code 12 on the die's model, and the whole modulator on transistors read the tone at codes 8, 12 and 16. Each record is 4096 periods after 64, with the tone on bin 97 (1.516 MHz) at twice the procedure's level and the procedure's DC input, so that the reading's spread over dither levels and tone phases is about 0.07 dB on the model, against 0.4 dB a code. The transistors read -34.720, -33.057 and -31.583 dB, and the model at the same codes and stimulus -35.001, -33.058 and -31.644 dB: 0.392 against 0.420 dB a code, and within 0.28 dB at each code (``build/tracking/table.md``). Each transistor record took about 63 CPU-minutes. The reading tracks the code on transistors as on the model, and the model's slope is 7 % steeper, so a die whose model is off by a reading of 0.1 dB would be trimmed about a quarter of a code away.
+
 Whole modulator
 ---------------
 
