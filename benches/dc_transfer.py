@@ -29,10 +29,8 @@ print(f"tran_rejected = {found['rejected']:.0f}")
 print(f"tran_iterations = {found['iterations']:.0f}")
 
 # the model of this die at the same code and input
-values, _ = parameters.collect(context, code, ugfs)
-die = parameters.die(values)
-for line in model.lines(die):
-    print(f"model_{line}")
+die = parameters.die(parameters.collect(context, code, ugfs))
+print("\n".join(model.lines(die, "model_")))
 run = model.run(die, code, model.Stimulus(vin_v=vin * design.FULL_SCALE), CYCLES, 0, 1, context.folder, "model_dc_transfer")
 model_mean = measure.sinc2_mean(run.bits, WINDOW)
 print(f"model_mean_fs = {model_mean:.6f}")

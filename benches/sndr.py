@@ -3,28 +3,19 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from moret import blocks, design, model, ngspice, parameters, performance, trim  # noqa: E402
-
-
-def die_at(folder, temp):
-    context = ngspice.Context(folder, temp=temp)
-    ugfs = blocks.integrator_sweep(context)
-    values, _ = parameters.collect(context, blocks.nearest_code(ugfs), ugfs)
-    return parameters.die(values)
-
+from moret import design, model, ngspice, parameters, performance, trim  # noqa: E402
 
 folder = Path(os.environ["SIGNOFF_DIR"])
 temp = float(os.environ["SIGNOFF_TEMP"])
 
 # trim at 27 C on this process's model
-trimmed = die_at(folder / "trim_27", 27)
+trimmed = parameters.die_at(ngspice.Context(folder / "trim_27", temp=27))
 picked = trim.pick_on_model(trimmed, folder / "trim_27" / "captures")
 print(f"code = {picked.code}")
 
 # the sweep at the corner's own temperature, with the code held
-die = trimmed if temp == 27 else die_at(folder / f"corner_{temp:g}", temp)
-for line in model.lines(die):
-    print(f"model_{line}")
+die = trimmed if temp == 27 else parameters.die_at(ngspice.Context(folder / f"corner_{temp:g}", temp=temp))
+print("\n".join(model.lines(die, "model_")))
 amplitudes = performance.AMPLITUDES_DBFS
 figures = performance.sndr_sweep(die, picked.code, folder / "sweep")
 ideal = performance.sndr_sweep(model.design(), design.NOMINAL_CODE, folder / "ideal")

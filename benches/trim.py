@@ -12,10 +12,9 @@ context = ngspice.Context(folder)
 ugfs = blocks.integrator_sweep(context)
 errors = blocks.errors_pct(ugfs)
 code_block = blocks.nearest_code(ugfs)
-values, _ = parameters.collect(context, code_block, ugfs)
+values = parameters.collect(context, code_block, ugfs)
 die = parameters.die(values)
-for line in model.lines(die):
-    print(f"model_{line}")
+print("\n".join(model.lines(die, "model_")))
 print(f"model_bank1_misfit_pct = {values['bank1_misfit_pct']:.4f}")
 print(f"model_bank2_misfit_pct = {values['bank2_misfit_pct']:.4f}")
 

@@ -101,8 +101,8 @@ def design():
         comparator_offset_v=0.0, comparator_hysteresis_v=0.0)
 
 
-def lines(parameters):
-    return [f"{field.name} = {getattr(parameters, field.name):.6g}" for field in fields(parameters)]
+def lines(parameters, prefix=""):
+    return [f"{prefix}{field.name} = {getattr(parameters, field.name):.6g}" for field in fields(parameters)]
 
 
 def write_parameters(path, parameters, code, stimulus, samples, settle, seed):

@@ -132,13 +132,9 @@ def path_ratios(folder, name):
     return first.real, second.real
 
 
-def integrator_runs(context, code, ugfs=None, sweep="integrators", name="model_integrators"):
-    """Bank time constants from a sweep of every code, excess delays at the code, offsets and path ratios.
-
-    ugfs is the bench's own sweep of every code, named sweep, when it has one; else the sweep is run here.
-    """
-    if ugfs is None:
-        ugfs = blocks.integrator_sweep(context, name=sweep)
+def integrator_runs(context, code, ugfs, sweep="integrators", name="model_integrators"):
+    """Bank time constants from the bench's sweep of every code (named sweep), excess delays at the code, offsets and
+    path ratios."""
     found = {}
     for stage in (1, 2):
         taus, misfit = bank_fit(ugfs, stage - 1)
@@ -157,10 +153,10 @@ def integrator_runs(context, code, ugfs=None, sweep="integrators", name="model_i
     # a virtual-ground offset draws current through both resistors of its side
     found["offset1_v"] = values["vg1_offset_v"] * (1 + first)
     found["offset2_v"] = values["vg2_offset_v"] * (1 + second)
-    return ugfs, found
+    return found
 
 
-def noise_runs(context, code, ugfs, name="model_noise"):
+def noise_runs(context, code, name="model_noise"):
     """Input-referred white densities of integrator 1 (at vin) and integrator 2 (at x1), from .noise: an estimate."""
     analyses = []
     for index, hz in enumerate(NOISE_HZ):
@@ -222,14 +218,14 @@ def comparator_runs(context, name="model_comparator"):
     return {"comparator_offset_v": 1e-3 * values["offset_mv"], "comparator_hysteresis_v": 1e-3 * values["hysteresis_mv"]}
 
 
-def collect(context, code, ugfs=None, sweep="integrators"):
-    """Every parameter of the model for the die and corner that the context simulates: (values, integrator sweep).
+def collect(context, code, ugfs, sweep="integrators"):
+    """Every parameter of the model for the die and corner that the context simulates, and the bank fits' worst misfits.
 
-    code is the one at which the code-dependent runs are made (excess delays, dac timing); the bank is fitted over
-    every code. values holds the model's parameters and the bank fits' worst misfits.
+    ugfs is the bench's own sweep of every code, named sweep; code is the one at which the code-dependent runs are made
+    (excess delays, dac timing).
     """
-    ugfs, values = integrator_runs(context, code, ugfs, sweep)
-    values["noise1_v_rthz"], values["noise2_v_rthz"] = noise_runs(context, code, ugfs)
+    values = integrator_runs(context, code, ugfs, sweep)
+    values["noise1_v_rthz"], values["noise2_v_rthz"] = noise_runs(context, code)
     gain, limit = ota_runs(context)
     values.update(gain1=gain, gain2=gain, limit1_v=limit, limit2_v=limit)
     values.update(timing_runs(context, code))
@@ -238,9 +234,15 @@ def collect(context, code, ugfs=None, sweep="integrators"):
     for key, value in values.items():
         if not np.isfinite(value):
             raise ngspice.SimulationError(f"model parameter {key} is {value}")
-    return values, ugfs
+    return values
 
 
 def die(values):
     """The model's parameters among what collect found."""
     return model.Parameters(**{field.name: values[field.name] for field in fields(model.Parameters) if field.name in values})
+
+
+def die_at(context):
+    """The model of the die that the context simulates, its code-dependent runs at the code nearest design."""
+    ugfs = blocks.integrator_sweep(context)
+    return die(collect(context, blocks.nearest_code(ugfs), ugfs))

@@ -3,7 +3,7 @@ import math
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import blocks, design, measure, model, modulator, ngspice, parameters, trim
+from . import design, measure, model, modulator, ngspice, parameters, trim
 
 # 4096 periods at twice the procedure's tone: the model puts the reading's spread over dither levels and
 # phases at 0.07 dB, against 0.3 to 0.5 dB a code
@@ -42,9 +42,7 @@ def main():
     folder = Path(args.out).resolve()
 
     context = context_with_front(folder)
-    ugfs = blocks.integrator_sweep(context)
-    values, _ = parameters.collect(context, blocks.nearest_code(ugfs), ugfs)
-    die = parameters.die(values)
+    die = parameters.die_at(context)
     picked = trim.pick_on_model(die, folder / "captures").code
     codes = [max(picked - STEP, 0), picked, min(picked + STEP, 31)]
 

@@ -126,7 +126,7 @@ Each is a patch in `tests/faults/` that signoff's faults check applies to a copy
 
 ## Tools
 
-The project needs ngspice, xschem, Magic, netgen, KLayout, Verilator with a C++ compiler, the SKY130 PDK under `$PDK_ROOT`, and the sign-off command `signoff`, which judges every bench against the locked limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`. Python 3 with numpy, pytest and matplotlib runs the benches' measurements and the tests.
+The project needs ngspice, xschem, Magic, netgen, KLayout, Verilator with a C++ compiler, the SKY130 PDK under `$PDK_ROOT`, and the sign-off command `signoff`, which judges every bench against the locked limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`. Python 3 with numpy, pytest, matplotlib and Pillow runs the benches' measurements and the tests.
 
 ## Simulation time
 
