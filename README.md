@@ -37,7 +37,7 @@ The target noise transfer function is (1 - z^-1)^2. The main DAC switches on clk
 
 ## Results
 
-The figures come from the CI run of 2026-12-20 (`.ci/run` on a clean clone of commit 7a6ee08, with `../shared` beside it), whose tables are `build/signoff/moret/spec/table.md` and `build/signoff/moret_front/spec/table.md`. It ended with `SIGNOFF OPEN` for `moret` (everything that failed is on `signoff/pending`) and `SIGNOFF PASS` for `moret_front`. Two configurations are judged:
+The figures come from the CI run of 2026-12-20 (`.ci/run` on a clean clone of commit 7a6ee08, with `../shared` beside it; a second run on commit 155a35f, which changed no circuit or bench figure, gave the same tables to the digit), whose tables are `build/signoff/moret/spec/table.md` and `build/signoff/moret_front/spec/table.md`. It ended with `SIGNOFF OPEN` for `moret` (everything that failed is on `signoff/pending`) and `SIGNOFF PASS` for `moret_front`. Two configurations are judged:
 
 - `signoff/moret.toml` runs the whole modulator on transistors and the real-number model: moret_front drawn and extracted (capacitance only, parallel fingers merged), and the other blocks as xschem schematics with their estimated wire loads. The model's parameters come from block runs in the same bench, at the same corner and seed.
 - `signoff/moret_front.toml` runs the drawn first integrator alone on its extracted netlist, and checks its DRC (KLayout and Magic), LVS (netgen) and extraction.
@@ -130,7 +130,7 @@ The project needs ngspice, xschem, Magic, netgen, KLayout, Verilator with a C++ 
 
 ## Simulation time
 
-The CI run above took 1638 s on this 8-core machine, 188 CPU-minutes in all. Its benches printed, in CPU time of ngspice and the model: `dc_transfer` 17 runs and 66.1 minutes in all (the longest 4.6 minutes, ss_cold at 0 FS), `startup` 7 runs and 21.4 minutes, `trim` 12 runs in each configuration, 16.0 and 19.5 minutes, `sine` one run of 13.2 minutes, the longest single bench run, `dac_timing` 6.3 and 7.5 minutes, and `sndr` 3 runs and 6.6 minutes. The model's own runs take seconds; its block runs take about 50 CPU-seconds at each corner and seed. On a 2-core machine CI would take about 95 to 100 minutes, an estimate from the 188 CPU-minutes and not a run, within the 120-minute limit.
+The CI run above took 1638 s on this 8-core machine, 188 CPU-minutes in all. Its benches printed, in CPU time of ngspice and the model: `dc_transfer` 17 runs and 66.1 minutes in all (the longest 4.6 minutes, ss_cold at 0 FS), `startup` 7 runs and 21.4 minutes, `trim` 12 runs in each configuration, 16.0 and 19.5 minutes, `sine` one run of 13.2 minutes, the longest single bench run, `dac_timing` 6.3 and 7.5 minutes, and `sndr` 3 runs and 6.6 minutes. The model's own runs take seconds; its block runs take about 50 CPU-seconds at each corner and seed. The second run, on commit 155a35f, took 2002 s and 230 CPU-minutes for the same simulations: the unchanged `sine` deck alone took 17.0 CPU-minutes against 13.2, so the machine ran about a quarter slower that hour. On a 2-core machine CI would take about 95 to 120 minutes by these two runs, an estimate from their CPU time and not a run, so the 120-minute limit has little margin left on a slow host.
 
 One 300-cycle run at tt takes 117 s of transient analysis, against 219 s for the landed bench run beside it on the same machine: 53 % of it, short of the half that was aimed at (listed in `signoff/pending`). Where the steps and device evaluations go is in the design notes.
 
