@@ -14,9 +14,11 @@ xib2 ib2d ib2d vss vss sky130_fd_pr__nfet_01v8 L=1 W=8 nf=2 ad=1.16 as=2.32 pd=8
 
 xdut vdd vss inp inn outp outn vcm ib1d cms cms moret_ota
 
-* first integrator's next stage, r_2 into a virtual ground at vcm
-xr2p outp vcm vss sky130_fd_pr__res_high_po W=1 L=38.92 mult=1 m=1
-xr2n outn vcm vss sky130_fd_pr__res_high_po W=1 L=38.92 mult=1 m=1
+* first integrator's next stage, r_2 as drawn into a virtual ground at vcm
+xr2p0 outp r2p vss sky130_fd_pr__res_high_po W=1.41 L=27.06 mult=1 m=1
+xr2p1 r2p vcm vss sky130_fd_pr__res_high_po W=1.41 L=27.06 mult=1 m=1
+xr2n0 outn r2n vss sky130_fd_pr__res_high_po W=1.41 L=27.06 mult=1 m=1
+xr2n1 r2n vcm vss sky130_fd_pr__res_high_po W=1.41 L=27.06 mult=1 m=1
 cwoutp outp 0 50f
 cwoutn outn 0 50f
 

@@ -68,10 +68,7 @@ vid id 0 0
 einp inp vcm id 0 0.5
 einn inn vcm id 0 -0.5
 xdut vdd 0 inp inn outp outn vcm ib1 cms cms moret_ota
-xr2p outp vcm 0 sky130_fd_pr__res_high_po w=1.41 l=54.12
-xr2n outn vcm 0 sky130_fd_pr__res_high_po w=1.41 l=54.12
-cwp outp 0 80f
-cwn outn 0 80f
+LOAD
 .control
 dc vid -0.1 0.1 0.005
 let out = v(outp) - v(outn)
@@ -81,6 +78,30 @@ print limit_high_v limit_low_v
 quit
 .endc
 """
+
+# each OTA's next stage as drawn: r_2 of the second integrator for the first OTA, r_a of the summer for the second
+LOADS = {
+    1: """xr2p0 outp r2p 0 sky130_fd_pr__res_high_po w=1.41 l=27.06
+xr2p1 r2p vcm 0 sky130_fd_pr__res_high_po w=1.41 l=27.06
+xr2n0 outn r2n 0 sky130_fd_pr__res_high_po w=1.41 l=27.06
+xr2n1 r2n vcm 0 sky130_fd_pr__res_high_po w=1.41 l=27.06
+cwp outp 0 50f
+cwn outn 0 50f""",
+    2: """xrap outp vcm 0 sky130_fd_pr__res_high_po w=0.69 l=20.12
+xran outn vcm 0 sky130_fd_pr__res_high_po w=0.69 l=20.12
+cwp outp 0 80f
+cwn outn 0 80f""",
+}
+
+# ota_dc.sp holds the first OTA's load, which the second's replaces
+OTA_DC_LOAD = """xr2p0 outp r2p vss sky130_fd_pr__res_high_po W=1.41 L=27.06 mult=1 m=1
+xr2p1 r2p vcm vss sky130_fd_pr__res_high_po W=1.41 L=27.06 mult=1 m=1
+xr2n0 outn r2n vss sky130_fd_pr__res_high_po W=1.41 L=27.06 mult=1 m=1
+xr2n1 r2n vcm vss sky130_fd_pr__res_high_po W=1.41 L=27.06 mult=1 m=1
+cwoutp outp 0 50f
+cwoutn outn 0 50f
+"""
+OTA_DC_CHANGES = {1: (), 2: ((OTA_DC_LOAD, LOADS[2] + "\n"),)}
 
 
 def deck_body(path, changes=()):
@@ -179,11 +200,16 @@ def noise_runs(context, code, name="model_noise"):
     return math.sqrt(np.mean(first)), math.sqrt(np.mean(second))
 
 
-def ota_runs(context, name="model_ota"):
-    """The OTA's open-loop dc gain (V/V) and its differential output limit (V)."""
-    gain = ngspice.values(ngspice.run(context.deck(f"{name} gain at {context.corner}", deck_body(BENCHES / "ota_dc.sp"), ()),
+def ota_runs(context, stage, name="model_ota"):
+    """An OTA's open-loop dc gain (V/V) and differential output limit (V), with the next stage of integrator `stage`.
+
+    The OTA here is an instance of its own, so under a mismatch seed its draw is not that of the judged die's OTA.
+    """
+    name = f"{name}{stage}"
+    body = deck_body(BENCHES / "ota_dc.sp", OTA_DC_CHANGES[stage])
+    gain = ngspice.values(ngspice.run(context.deck(f"{name} gain at {context.corner}", body, ()),
                                       context.folder, f"{name}_gain"))["gain_db"]
-    limits = ngspice.values(ngspice.run(context.deck(f"{name} limit at {context.corner}", OTA_LIMIT, ()),
+    limits = ngspice.values(ngspice.run(context.deck(f"{name} limit at {context.corner}", OTA_LIMIT.replace("LOAD", LOADS[stage]), ()),
                                         context.folder, f"{name}_limit"))
     return 10 ** (gain / 20), min(limits["limit_high_v"], -limits["limit_low_v"])
 
@@ -226,8 +252,8 @@ def collect(context, code, ugfs, sweep="integrators"):
     """
     values = integrator_runs(context, code, ugfs, sweep)
     values["noise1_v_rthz"], values["noise2_v_rthz"] = noise_runs(context, code)
-    gain, limit = ota_runs(context)
-    values.update(gain1=gain, gain2=gain, limit1_v=limit, limit2_v=limit)
+    for stage in (1, 2):
+        values[f"gain{stage}"], values[f"limit{stage}_v"] = ota_runs(context, stage)
     values.update(timing_runs(context, code))
     values.update(summer_runs(context))
     values.update(comparator_runs(context))

@@ -192,13 +192,14 @@ def main(argv=None):
             print(f"target_db = {ideal_reading(args.out):.3f}")
             return 0
 
-        captures = {code: load(path) for code, path in arguments(args.captures).items()}
+        files = arguments(args.captures)
         print(f"target_db = {TARGET_DB:.3f}")
 
+        # a capture is opened only when the scan reaches its code, so a file the scan never needs can't reject the die
         def reader(code):
-            if code not in captures:
+            if code not in files:
                 raise TrimError("no capture given")
-            value = reading_db(captures[code])
+            value = reading_db(load(files[code]))
             print(f"reading_{code}_db = {value:.3f}")
             return value
 

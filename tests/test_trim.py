@@ -286,6 +286,23 @@ def test_cli_bad_capture_fails(tmp_path, name, words):
     assert "code =" not in done.stdout
 
 
+def test_cli_reads_only_the_codes_it_reaches(tmp_path):
+    # code 30 crosses the target, so the garbled capture of code 5 and the missing one of code 4 are never opened
+    levels = {31: trim.TARGET_DB + 0.6, 30: trim.TARGET_DB - 0.2}
+    arguments = write_series(tmp_path, {code: 10 ** (level / 20) for code, level in levels.items()})
+    done = cli(f"5={CASES / 'garbled_header.bits'}", f"4={tmp_path / 'absent.bits'}", *arguments)
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.splitlines()[-1] == "code = 30"
+    assert "reading_5_db" not in done.stdout and "reading_4_db" not in done.stdout
+
+    # the same garbled capture fails the die once the scan reaches it
+    levels = {31: trim.TARGET_DB + 0.6, 30: trim.TARGET_DB + 0.2}
+    arguments = write_series(tmp_path, {code: 10 ** (level / 20) for code, level in levels.items()})
+    done = cli(*arguments, f"29={CASES / 'garbled_header.bits'}")
+    assert done.returncode == 2
+    assert "code 29" in done.stderr and "garbled header" in done.stderr
+
+
 def test_cli_wrong_sample_rate_fails(tmp_path):
     path = tmp_path / "slow.bits"
     bitstream.write(path, tone_record(0.5), 32e6)
