@@ -24,3 +24,25 @@ def test_effort_fails_without_a_line():
 
 def test_values_keep_the_last_of_each_name():
     assert ngspice.values("a = 1\nb = 2.5e-3\na = 3\nnot a value\n") == {"a": 3.0, "b": 2.5e-3}
+
+
+DECK = """measures of a divider
+vin in 0 pulse(0 1 1n 1n 1n 5n 10n)
+r1 in out 1k
+r2 out 0 1k
+.tran 0.1n 20n
+.meas tran peak max v(out)
+{extra}
+.end
+"""
+
+
+def test_a_run_reads_its_measures(tmp_path):
+    log = ngspice.run(DECK.format(extra=""), tmp_path, "divider")
+    assert ngspice.values(log)["peak"] == pytest.approx(0.5, rel=1e-3)
+
+
+def test_a_failed_measure_fails_the_run(tmp_path):
+    # the divider's output never reaches 0.8 V
+    with pytest.raises(ngspice.SimulationError, match="ngspice failed on divider"):
+        ngspice.run(DECK.format(extra=".meas tran rise when v(out)=0.8"), tmp_path, "divider")
