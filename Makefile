@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := $(wildcard layout/*.tcl)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists layout model test signoff modulator crossed testtone tracking sndr-study plots clean
+.PHONY: all netlists layout model test signoff modulator crossed testtone tracking sndr-study trim-study plots clean
 
 all: netlists layout
 
@@ -71,6 +71,11 @@ tracking: netlists layout model
 # CI; writes build/sndr_study/table.md
 sndr-study: model
 	$(PYTHON) -m moret.sndr_study build/signoff/moret/spec/sndr/* --out build/sndr_study
+
+# the picked code against the tester's tone level, DC level and tone frequency, on the model of each die of the
+# last whole run's trim bench, outside CI; writes build/trim_study/table.md
+trim-study: model
+	$(PYTHON) -m moret.trim_study build/signoff/moret/spec/trim/* --out build/trim_study
 
 # each block's bench at the crossed corners, outside CI; writes build/crossed/table.md
 crossed: netlists
