@@ -91,38 +91,47 @@ def settle_time(time, levels, target, band):
     return float(time[np.nonzero(outside)[0][-1] + 1]) if outside.any() else float(time[0])
 
 
-def state_settle_time(time, states, period, cycles, margin, limit, floor=0.0):
-    """First time after which every state stays inside its settled range for good.
-
-    A state's settled range is its span over the last `cycles` periods, widened on each side by `margin` times
-    that span, and by at least `floor`. Fails when a state there reaches beyond +-limit (the loop is still in
-    overload), or when a state is still outside its range when that window begins.
-    """
+def state_settle_time(time, states, band):
+    """First time after which every state stays within +-band for good; fails if one ends outside."""
     time = np.asarray(time, dtype=float)
     if time.ndim != 1 or len(time) < 2 or not np.all(np.diff(time) > 0):
         raise ngspice.SimulationError("the time axis is not a rising sequence")
-    start = time[-1] - cycles * period
-    window = time >= start
-    if start <= time[0] or np.count_nonzero(window) < 2:
-        raise ngspice.SimulationError(f"the run is shorter than the {cycles} periods that define the settled range")
     if not len(states):
         raise ngspice.SimulationError("no state to time")
+    if not band > 0:
+        raise ngspice.SimulationError(f"the settled band {band} V is not positive")
     outside = np.zeros(len(time), dtype=bool)
     for state in states:
         state = np.asarray(state, dtype=float)
         if state.shape != time.shape or not np.all(np.isfinite(state)):
             raise ngspice.SimulationError("a state does not match the time axis or is not finite")
-        low, high = state[window].min(), state[window].max()
-        if max(-low, high) > limit:
-            raise ngspice.SimulationError(f"a state reaches {max(-low, high):.3g} V at the end of the run, beyond {limit:g} V")
-        if high <= low:
-            raise ngspice.SimulationError("a state does not move at the end of the run")
-        spread = max(margin * (high - low), floor)
-        outside |= (state < low - spread) | (state > high + spread)
-    settled = float(time[np.nonzero(outside)[0][-1] + 1]) if outside.any() else float(time[0])
-    if settled >= start:
-        raise ngspice.SimulationError(f"the states have not settled {cycles} periods before the end of the run")
-    return settled
+        if np.ptp(state) == 0:
+            raise ngspice.SimulationError("a state does not move in the whole run")
+        outside |= np.abs(state) > band
+    if outside[-1]:
+        raise ngspice.SimulationError(f"a state is still beyond +-{band:g} V at the end of the run")
+    return float(time[np.nonzero(outside)[0][-1] + 1]) if outside.any() else float(time[0])
+
+
+def state_peaks(time, states, start):
+    """Largest magnitude of each state from start to the end of the run."""
+    time = np.asarray(time, dtype=float)
+    after = time >= start
+    if not after.any():
+        raise ngspice.SimulationError("the run ends before the settling time")
+    return [float(np.max(np.abs(np.asarray(state, dtype=float)[after]))) for state in states]
+
+
+def releases(time, level, vdd):
+    """Times at which the reset's release signal rises through vdd/2, after starting below it or not."""
+    time, level = np.asarray(time, dtype=float), np.asarray(level, dtype=float)
+    if time.ndim != 1 or len(time) < 2 or level.shape != time.shape or not np.all(np.isfinite(level)):
+        raise ngspice.SimulationError("the release signal does not match the time axis or is not finite")
+    if not np.all(np.diff(time) > 0):
+        raise ngspice.SimulationError("the time axis is not a rising sequence")
+    high = level > vdd / 2
+    rising = np.nonzero(~high[:-1] & high[1:])[0]
+    return [float(np.interp(vdd / 2, level[index:index + 2], time[index:index + 2])) for index in rising]
 
 
 def main():

@@ -59,50 +59,69 @@ def test_settle_time():
         modulator.settle_time(time, [np.full(1001, 1.0)], 0.9, 0.025)
 
 
-def toggling(time, low_until, overload):
-    """A state toggling each period at +-0.2 V, and at +-overload before low_until."""
+def ringing(time, until, overload, idle=0.2):
+    """A state toggling each period at +-idle, and at +-overload before until."""
     sign = np.where((time // design.PERIOD) % 2 == 0, 1.0, -1.0)
-    return sign * np.where(time < low_until, overload, 0.2)
+    return sign * np.where(time < until, overload, idle)
 
 
 def test_state_settle_time_takes_the_later_state_in_both_orders():
     time = np.linspace(0, 2e-6, 20001)
-    late, early = toggling(time, 500e-9, 1.0), toggling(time, 300e-9, 1.2)
-    settled = modulator.state_settle_time(time, [late, early], design.PERIOD, 48, 0.5, 0.8)
+    late, early = ringing(time, 500e-9, 1.0), ringing(time, 300e-9, 1.8)
+    settled = modulator.state_settle_time(time, [late, early], 0.4)
     assert settled == pytest.approx(500e-9, abs=0.2e-9)
-    assert modulator.state_settle_time(time, [early, late], design.PERIOD, 48, 0.5, 0.8) == settled
-    quiet = toggling(time, 0, 0.2)
-    assert modulator.state_settle_time(time, [quiet], design.PERIOD, 48, 0.5, 0.8) == time[0]
+    assert modulator.state_settle_time(time, [early, late], 0.4) == settled
+    assert modulator.state_settle_time(time, [early], 0.4) == pytest.approx(300e-9, abs=0.2e-9)
 
 
-def test_state_settle_time_fails_in_overload_or_unsettled():
+def test_state_settle_time_reads_zero_for_a_loop_inside_the_band():
     time = np.linspace(0, 2e-6, 20001)
-    with pytest.raises(ngspice.SimulationError, match="overload|beyond"):
-        modulator.state_settle_time(time, [toggling(time, 3e-6, 1.0)], design.PERIOD, 48, 0.5, 0.8)
-    window_start = time[-1] - 48 * design.PERIOD
-    with pytest.raises(ngspice.SimulationError, match="not settled"):
-        modulator.state_settle_time(time, [toggling(time, window_start, 0.6)], design.PERIOD, 48, 0.5, 0.8)
+    slipping = ringing(time, 0, 0, 0.1) * np.where((time > 900e-9) & (time < 1100e-9), 2.7, 1.0)
+    assert modulator.state_settle_time(time, [slipping, ringing(time, 0, 0, 0.3)], 0.4) == time[0]
+    assert modulator.state_settle_time(time, [slipping], 0.2) == pytest.approx(1100e-9, abs=0.2e-9)
+
+
+def test_state_settle_time_fails_when_a_state_ends_outside():
+    time = np.linspace(0, 2e-6, 20001)
+    with pytest.raises(ngspice.SimulationError, match="end of the run"):
+        modulator.state_settle_time(time, [ringing(time, 0, 0, 0.3), ringing(time, 3e-6, 1.0)], 0.4)
+    late = np.where(time > 1.9e-6, 0.5, ringing(time, 0, 0, 0.1))
+    with pytest.raises(ngspice.SimulationError, match="end of the run"):
+        modulator.state_settle_time(time, [late], 0.4)
 
 
 def test_state_settle_time_rejects_missing_or_garbled_input():
     time = np.linspace(0, 2e-6, 20001)
-    good = toggling(time, 500e-9, 1.0)
+    good = ringing(time, 500e-9, 1.0)
     broken = good.copy()
     broken[100] = np.nan
     for states in ([], [broken], [good[:-1]], [np.zeros_like(good)]):
         with pytest.raises(ngspice.SimulationError):
-            modulator.state_settle_time(time, states, design.PERIOD, 48, 0.5, 0.8)
+            modulator.state_settle_time(time, states, 0.4)
     with pytest.raises(ngspice.SimulationError):
-        modulator.state_settle_time(time[::-1], [good], design.PERIOD, 48, 0.5, 0.8)
+        modulator.state_settle_time(time[::-1], [good], 0.4)
     with pytest.raises(ngspice.SimulationError):
-        modulator.state_settle_time(time, [good], design.PERIOD, 200, 0.5, 0.8)
+        modulator.state_settle_time(time, [good], 0)
 
 
-def test_state_settle_time_floor_keeps_an_idle_slip_inside_the_range():
+def test_state_peaks_after_a_time():
     time = np.linspace(0, 2e-6, 20001)
-    sign = np.where((time // design.PERIOD) % 2 == 0, 1.0, -1.0)
-    slipping = sign * np.where((time > 900e-9) & (time < 1000e-9), 0.25, 0.1)
-    assert modulator.state_settle_time(time, [slipping], design.PERIOD, 48, 0.5, 0.8, 0.2) == time[0]
-    assert modulator.state_settle_time(time, [slipping], design.PERIOD, 48, 0.5, 0.8) == pytest.approx(1000e-9, abs=0.2e-9)
-    overloaded = sign * np.where(time < 600e-9, 0.9, 0.1)
-    assert modulator.state_settle_time(time, [overloaded], design.PERIOD, 48, 0.5, 0.8, 0.2) == pytest.approx(600e-9, abs=0.2e-9)
+    first, second = ringing(time, 500e-9, 1.0, 0.2), ringing(time, 300e-9, 1.8, 0.3)
+    assert modulator.state_peaks(time, [first, second], 600e-9) == pytest.approx([0.2, 0.3])
+    assert modulator.state_peaks(time, [second, first], 400e-9) == pytest.approx([0.3, 1.0])
+    with pytest.raises(ngspice.SimulationError):
+        modulator.state_peaks(time, [first], 3e-6)
+
+
+def test_releases_finds_each_rising_edge():
+    time = np.linspace(0, 1e-6, 1001)
+    once = np.where(time < 600e-9, 0.0, 1.8)
+    assert modulator.releases(time, once, 1.8) == [pytest.approx(599.5e-9, abs=1e-9)]
+    twice = np.where((time < 300e-9) | ((time > 500e-9) & (time < 700e-9)), 0.0, 1.8)
+    assert modulator.releases(time, twice, 1.8) == pytest.approx([299.5e-9, 699.5e-9], abs=1e-9)
+    assert modulator.releases(time, np.zeros_like(time), 1.8) == []
+    assert modulator.releases(time, np.full_like(time, 1.8), 1.8) == []
+    with pytest.raises(ngspice.SimulationError):
+        modulator.releases(time, once[:-1], 1.8)
+    with pytest.raises(ngspice.SimulationError):
+        modulator.releases(time, np.where(time < 600e-9, np.nan, 1.8), 1.8)
