@@ -1,6 +1,6 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS := moret_ota moret_capbank moret_dac moret_quantizer moret_summer moret_clock moret_bias
+CELLS := moret_ota moret_capbank moret_dac moret_quantizer moret_summer moret_clock moret_bias moret_reset
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 PYEXE ?= $(PYTHON_EXE)

@@ -16,6 +16,7 @@ bits, found = modulator.transient(context, CYCLES, {"code": code, "vin_fs": vin}
 mean = measure.sinc2_mean(bits, WINDOW)
 first, second = modulator.swings(found)
 print(f"code = {code}")
+print(f"reset_released_t0 = {found['reset_rel_t0_v'] / context.vdd:.3f}")
 print(f"mean_fs = {mean:.6f}")
 print(f"error_fs_pct = {100 * (mean - vin):.4f}")
 print(f"power_mw = {modulator.power_mw(found, context.vdd):.4f}")

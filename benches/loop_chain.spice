@@ -11,6 +11,7 @@
 .include ../build/xschem/moret_summer.spice
 .include ../build/xschem/moret_clock.spice
 .include ../build/xschem/moret_quantizer.spice
+.include ../build/xschem/moret_reset.spice
 
 .subckt loop_chain vdd vcm vg1p vg1n g1p g1n cms1 cmi1 x1p x1n vg2p vg2n g2p g2n cms2 cmi2 x2p x2n
 
@@ -38,6 +39,23 @@ xclock vdd 0 clk clkr clks moret_clock
 xquant vdd 0 sump sumn clks clkr q qb r rb dout moret_quantizer
 cdout dout 0 50f
 
+* the start-up reset, released, with the wire loads that moret gives it; its n-wells at the vrefp pin's level
+vwell well 0 1.4
+xreset vdd 0 well vcm clk cms1 cms2 x1p x1n vg1p vg1n x2p x2n vg2p vg2n moret_reset
+cwrvg1p vg1p 0 3f
+cwrvg1n vg1n 0 3f
+cwrvg2p vg2p 0 3f
+cwrvg2n vg2n 0 3f
+cwrx1p x1p 0 5f
+cwrx1n x1n 0 5f
+cwrx2p x2p 0 5f
+cwrx2n x2n 0 5f
+cwrcms1 cms1 0 5f
+cwrcms2 cms2 0 5f
+
 xreturn1 vcm x1p x1n vg1p vg1n integrator_fixture
 xreturn2 vcm x2p x2n vg2p vg2n integrator_fixture
 .ends
+
+* the loop decks name the chain xchain; with clk held the reset's latch keeps the released state it starts in
+.nodeset v(xchain.xreset.rel)={vdd}

@@ -9,7 +9,8 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 VALUE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})(?:\s|$)")
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
                    r"unable to open|could not find a valid modelname|^\s*\S+\s*=\s*failed", re.I)
-LEAF_CELLS = ["moret_ota", "moret_capbank", "moret_dac", "moret_quantizer", "moret_summer", "moret_clock", "moret_bias"]
+LEAF_CELLS = ["moret_ota", "moret_capbank", "moret_dac", "moret_quantizer", "moret_summer", "moret_clock", "moret_bias",
+              "moret_reset"]
 
 
 class SimulationError(RuntimeError):
