@@ -22,7 +22,7 @@ vband bands 0 pwl(0 0.87 0.1u 0.87 6.1u 0.93)
 rband bands cmsb 50k
 xband vdd 0 vrefp vcm 0 cmsb vcm xb1p xb1n vcm vcm xb2p xb2n vcm vcm moret_reset
 
-.nodeset v(xoff.rel)={vdd}
+.nodeset v(xoff.rel)={vdd} v(xoff.hold)=0 v(xoff.swn)=0 v(xoff.swp)={vdd} v(xoff.vbt)=0
 .ic v(xoff.rel)={vdd} v(xband.rel)=0 v(xband.kn)=0 v(xband.tn)=0
 
 .control

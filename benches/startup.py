@@ -38,7 +38,7 @@ quit
     ngspice.run(context.deck(f"startup at {context.corner}, {ramp * 1e9:.0f} ns ramp", body, ()), context.folder, name)
     table = np.loadtxt(context.folder / f"{name}.txt")
     time = table[:, 0]
-    return time, table[:, 1::2]
+    return time, table[:, 1:]
 
 
 def figures(context, ramp, time, table):

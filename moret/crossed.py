@@ -15,7 +15,8 @@ def run(bench, corner, folder):
 
     A bench that no row uses gives its printed figures, one entry for each run, marked as printed.
     """
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-D", f"run={bench}_{corner}"]
+    # one core a run, so that --jobs is the number of simulations side by side
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-D", f"run={bench}_{corner}", "-j", "1"]
     done = subprocess.run(command, capture_output=True, text=True)
     (folder / f"{bench}_{corner}.log").write_text(done.stdout + done.stderr)
     return parse(bench, corner, done.stdout, done.returncode)
