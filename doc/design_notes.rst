@@ -303,6 +303,50 @@ Start-up overload (DR-16)
 
    After the bank change of commit 188858f the ends that miss moved, as a ring-down from a chaotic start does. In the CI run of 2026-12-20 on commit 7a6ee08 the states need 1054.9 ns at ss_cold, 85 C (20 ns ramp), 714.1 ns at tt, -40 C (500 ns ramp) and 689.9 ns at ff_hot, 85 C (20 ns ramp), and meet the row at ff_hot, -40 C (628.2 ns), ss_cold, -40 C (656.3 ns), tt, 85 C (497.4 ns) and at ss, 1.89 V, -40 C (643.2 ns), where they missed before.
 
+States' settled band (DR-30)
+   The states' row first took each state's settled range from its span over the last 48 cycles. That read an idle-pattern change as a late start: 1054.85 ns at ss_cold, 85 C after the 20 ns ramp, from a loop whose states never left +-0.3 V (the review's CI run). The row now uses one band for both differential states at every corner, +-0.4 V. At zero input the states peak at about 0.3 V on transistors, and 0.4 V is half of the OTA's linear range of +-0.4 V a side (0.8 V differential), so a start that never overloads reads zero and a ring-down of 1 to 1.8 V cannot pass. The figure is the last time either state lies outside the band, less the ramp, and a state outside the band at the end of the run fails the run. The bench prints the band and each state's peak after settling (``x1_peak_ramp20_v`` and the like).
+
+Start-up reset (DR-24, DR-25)
+   ``moret_reset`` holds both integrators from power-up until both common modes have settled. Its switches short each integrator's outputs (n 20/0.5 and p 10/0.5, about 150 ohm) and tie each virtual ground to vcm (n lvt 2/0.15 and p lvt 0.42/0.35, the p-devices' n-wells at vrefp). The p half of each tie conducts from vdd = 0, because vcm is up before the supply. A supply-good node (a divider of 4 x 229 kohm into an nfet, with a weak lvt pull-up and 20 fF to vdd) keeps the count, the timeout and the latch cleared while vdd is low and until the cell's bias is up. Four comparators with an lvt pair of 8/2 each, whose offset source is an eighth of the tail, form a window of about +-9 to +-17 mV around vcm on both common-mode senses (``cms1``, ``cms2``). Each comparator reads high only while its edge of the window is met, so an unbiased comparator reads out of band. A switched-capacitor count (Ck/Cs = 2.6) crosses its inverter's threshold on the second or third clk period in band and is emptied whenever the band is left. A second one (Cb/Cs = 120) trips after about 64 periods in any case. Either sets a NOR latch that only the supply-good node clears. Released, the latch stops the cell's clock and the comparators' tails. The cell has 110 devices and no pin is added to moret.
+
+   Benches that start with the supply up preset the latch released (``.ic`` in ``benches/modulator_bench.spice``) and print its state at t = 0 as ``reset_rel_t0_v``. The start-up bench, whose supply starts at zero, starts held, prints ``release_ramp20_ns``, ``release_ramp500_ns`` and the number of releases after each ramp, and fails before any figure when the reset did not release exactly once. It runs for the ramp plus 60 periods, the 44 of the rows and 16 more in which a state still ringing beyond the band would show (the ring-down cycle is about 26 periods).
+
+   The block bench ``reset`` ramps the cell's supply in 20 and 500 ns with common-mode senses that fall and settle 3 mV above vcm 300 and 350 ns after the ramp, and holds one sense 50 mV off for the timeout. ``reset_switches`` reads the off switches and sweeps a sense past vcm with the cell held. In ``signoff sim signoff/moret.toml reset reset_switches -j 2`` of 2026-12-20 (tree of commit e8dc161, ff_hot rerun after the off-switch instance was started released by nodeset), at every corner and both temperature ends:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Budget
+        - Result
+      * - Releases after each ramp, held at the ramp's end
+        - 1
+        - 1 everywhere
+      * - Release after the senses settle (350 ns)
+        -
+        - 359 to 412 ns
+      * - Timeout
+        - about 64 periods
+        - 63.1 to 65.9 periods
+      * - Capacitance of an off tie on its virtual ground
+        - at most 5 fF
+        - 1.36 to 1.63 fF
+      * - Off leakage, tie with 50 mV, state switch with 0.8 V
+        - at most 1 nA
+        - 1.4 pA and 4.8 pA (ff_hot, 85 C)
+      * - Power once released
+        - at most 20 uW
+        - 7.7 to 18.8 uW (ff_hot, -40 C)
+      * - Step of a virtual ground at release, 3 pF load
+        - under 1 mV
+        - 0.08 to 0.55 mV, 0 differential
+      * - Farther band edge from vcm
+        - at most 25 mV
+        - 9.5 to 17.5 mV; 18.5 mV with mismatch (ff_hot, 4 seeds), 14.8 mV (tt, 4 seeds)
+
+Reset released twice at 85 C
+   In the first cut the latch released for a few ns during a 20 ns ramp at tt, 85 C, then the supply-good node cleared it, and the states were held again until the real release: two releases (``signoff sim signoff/moret.toml startup --corner tt``, 2026-12-20, first cut of the cell before commit bc62c75). The supply-good node lagged the fast ramp, and the two long inverters behind the count and the timeout were still low, so the set input was high. 20 fF from vdd to the supply-good node and to both inverters' outputs, and from the set input to vss, hold the cell cleared through the ramp; the ``reset`` bench now releases once at every corner.
+
 Plan targets not met
 --------------------
 
@@ -335,3 +379,5 @@ Start-up of the states (project row, DR-16)
    3. A differential reset, studied with ideal switches across each integrator's outputs and across its virtual grounds, released at a set time after the supply settles. Released 450 ns after a 20 ns ramp at ff_hot, -40 C and 85 C, the states never leave their settled range, and the common modes settle in 489 and 476 ns. Released at 300 ns, before the common modes have settled, the states need 686 and 512 ns. At tt, -40 C with the 500 ns ramp, release at 200 ns gives 726 ns, and at 300 ns 444 ns. A reset released between about 450 and 650 ns after the supply settles therefore meets the row at these corners. It needs a supply detector and a cycle counter in transistors, which are not built in this step.
 
    The row stays in ``signoff/pending`` with the figures of the CI run above (see Start-up overload). It is not out of reach: the third attempt shows the mend, which comes in a later step.
+
+   4. The start-up reset built in transistors (``moret_reset``, see Start-up reset), with the states' band of DR-30. At tt, -40 C it released 240.5 ns (20 ns ramp) and 291.8 ns (500 ns ramp) after the supply settled, the common modes were within 25 mV after 271.6 and 323.8 ns, and the states never left the band (states figure 0 ns, peaks 0.27 and 0.26 V after release; ``signoff sim signoff/moret.toml startup --corner tt -j 2``, 2026-12-20, on the first cut of the cell before commit bc62c75, figures read from its waveforms after a slip in the bench's column indexing). At tt, 85 C the same run released twice, which is mended above (Reset released twice at 85 C).
