@@ -380,4 +380,4 @@ Start-up of the states (project row, DR-16)
 
    The row stays in ``signoff/pending`` with the figures of the CI run above (see Start-up overload). It is not out of reach: the third attempt shows the mend, which comes in a later step.
 
-   4. The start-up reset built in transistors (``moret_reset``, see Start-up reset), with the states' band of DR-30. At tt, -40 C it released 240.5 ns (20 ns ramp) and 291.8 ns (500 ns ramp) after the supply settled, the common modes were within 25 mV after 271.6 and 323.8 ns, and the states never left the band (states figure 0 ns, peaks 0.27 and 0.26 V after release; ``signoff sim signoff/moret.toml startup --corner tt -j 2``, 2026-12-20, on the first cut of the cell before commit bc62c75, figures read from its waveforms after a slip in the bench's column indexing). At tt, 85 C the same run released twice, which is mended above (Reset released twice at 85 C).
+   4. The start-up reset built in transistors (``moret_reset``, see Start-up reset), with the states' band of DR-30. At tt, -40 C it released 240.5 ns (20 ns ramp) and 291.8 ns (500 ns ramp) after the supply settled, the common modes were within 25 mV after 271.6 and 323.8 ns, and the states never left the band (states figure 0 ns, peaks 0.27 and 0.26 V after release; ``signoff sim signoff/moret.toml startup --corner tt -j 2``, 2026-12-20, on the first cut of the cell before commit bc62c75, figures read from its waveforms after a slip in the bench's column indexing). At tt, 85 C the same run released twice, which is mended above (Reset released twice at 85 C). With that mend, ``signoff sim signoff/moret.toml startup --corner tt -j 2`` of 2026-12-20 on commit e8dc161 meets all three rows at tt: the states never leave the band (0 ns at -40 C, 85 C and at 1.89 V, -40 C, peaks after release 0.09 to 0.28 V), the reset releases once after each ramp, 282.9 to 452.4 ns after the supply settles, and the common modes settle within 332.7 to 495.4 ns (worst at 85 C, 20 ns ramp). Each run took 129 to 145 CPU-s for both ramps and the block runs. ss_cold, ff_hot and the crossed corners were not run on this cell yet.
