@@ -5,9 +5,9 @@ from pathlib import Path
 from . import design, model, trim
 
 # the tester's tone level, DC level and tone frequency against the procedure's, each moved alone
-AMPLITUDES = (0.90, 0.95, 0.97, 0.98, 1.02, 1.03, 1.05, 1.10)
-DC_LEVELS_V = (0.0, 0.0135, 0.020, 0.035, 0.040, 0.0467, 0.060)
-BIN_OFFSETS = (0.1, 0.25, 0.5)
+AMPLITUDES = (0.90, 0.95, 0.98, 0.99, 0.995, 1.005, 1.01, 1.02, 1.05, 1.10)
+DC_LEVELS_V = (0.0, 0.0135, 0.020, 0.0241, 0.0261, 0.0281, 0.0301, 0.035, 0.040, 0.0467, 0.060)
+BIN_OFFSETS = (0.05, 0.1, 0.25, 0.5)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -62,6 +62,21 @@ def study(die, folder):
     return rows
 
 
+def summary(results):
+    """For each change of the tester's, the dies whose code moved and the worst error of either integrator.
+
+    results holds {die: rows of study()}; a rejected die counts as moved, with no error.
+    """
+    table = {}
+    for rows in results.values():
+        nominal = next(row[2] for row in rows if row[0] == "nominal")
+        for change, value, code, first, second, _ in rows:
+            moved, worst = table.get((change, value), (0, 0.0))
+            errors = [abs(first), abs(second)] if code is not None else []
+            table[change, value] = (moved + (code != nominal), max([worst, *errors]))
+    return table
+
+
 def main():
     parser = argparse.ArgumentParser(description="picked code against the tester's tone level, DC level and tone frequency")
     parser.add_argument("runs", nargs="+", help="trim bench run folders, each holding captures/*.params")
@@ -69,18 +84,25 @@ def main():
     args = parser.parse_args()
 
     lines = ["| Die | Tester's change | Value | Code | Integrator 1 (%) | Integrator 2 (%) |", "|---|---|---|---|---|---|"]
+    results = {}
     for run in args.runs:
         files = sorted(Path(run, "captures").glob("*.params"))
         if not files:
             parser.error(f"{run} holds no captures/*.params")
         die, _ = model.read_parameters(files[0])
         name = Path(run).name
-        for change, value, code, first, second, failure in study(die, Path(args.out) / name):
+        results[name] = study(die, Path(args.out) / name)
+        for change, value, code, first, second, failure in results[name]:
             if code is None:
                 lines.append(f"| {name} | {change} | {value:g} | rejected | {failure} | |")
             else:
                 lines.append(f"| {name} | {change} | {value:g} | {code} | {first:+.2f} | {second:+.2f} |")
             print(lines[-1], flush=True)
+    lines += ["", f"| Tester's change | Value | Dies whose code moved, of {len(results)} | Worst error of either integrator (%) |",
+              "|---|---|---|---|"]
+    for (change, value), (moved, worst) in summary(results).items():
+        lines.append(f"| {change} | {value:g} | {moved} | {worst:.2f} |")
+    print("\n".join(lines[-len(summary(results)) - 2:]))
     Path(args.out).mkdir(parents=True, exist_ok=True)
     (Path(args.out) / "table.md").write_text("\n".join(lines) + "\n")
 

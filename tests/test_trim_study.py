@@ -44,3 +44,15 @@ def test_a_louder_tone_picks_a_lower_code(tmp_path):
     louder = dataclasses.replace(trim.stimulus(), test_v=1.1 * trim.TEST_V)
     assert nominal == design.NOMINAL_CODE
     assert trim_study.pick(model.design(), louder, tmp_path / "louder").code < nominal
+
+
+def test_summary_counts_moved_codes_and_the_worst_error():
+    rows = {
+        "a": [("nominal", 1.0, 12, 0.5, -1.0, ""), ("tone level", 1.1, 11, 2.5, 1.0, ""), ("tone level", 0.9, None, None, None, "no crossing")],
+        "b": [("nominal", 1.0, 3, 1.0, -2.0, ""), ("tone level", 1.1, 3, 1.0, -2.0, ""), ("tone level", 0.9, 4, -1.5, -4.5, "")],
+    }
+    for order in (rows, dict(reversed(list(rows.items())))):
+        table = trim_study.summary(order)
+        assert table["nominal", 1.0] == (0, 2.0)
+        assert table["tone level", 1.1] == (1, 2.5)
+        assert table["tone level", 0.9] == (2, 4.5)
