@@ -28,6 +28,11 @@ print(f"tran_timepoints = {found['timepoints']:.0f}")
 print(f"tran_rejected = {found['rejected']:.0f}")
 print(f"tran_iterations = {found['iterations']:.0f}")
 
+# no row reads a mismatch sample's model, so it is built only in the corner runs
+if os.environ.get("SIGNOFF_SEED"):
+    print(f"cpu_s = {ngspice.children_cpu_s():.1f}")
+    sys.exit(0)
+
 # the model of this die at the same code and input
 die = parameters.die(parameters.collect(context, code, ugfs))
 print("\n".join(model.lines(die, "model_")))
