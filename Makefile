@@ -2,17 +2,29 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := moret_ota moret_capbank moret_dac moret_quantizer moret_summer moret_clock moret_bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-PYTHON ?= python3
+VENV := build/venv/ready
+PYTHON := $(CURDIR)/build/venv/bin/python3
+# signoff starts the command benches with the python3 first on PATH
+export PATH := $(CURDIR)/build/venv/bin:$(PATH)
 PYEXE ?= $(PYTHON_EXE)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := $(wildcard layout/*.tcl)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists layout model test signoff modulator crossed testtone tracking sndr-study plots clean
+.PHONY: all venv netlists layout model test signoff modulator crossed testtone tracking sndr-study plots clean
 
 all: netlists layout
 
 netlists: $(NETLISTS)
+
+venv: $(VENV)
+
+# the system's python with its packages; what it lacks comes from PyPI, by the name it is published under
+$(VENV):
+	/usr/bin/python3 -m venv --system-site-packages build/venv
+	@for pair in numpy:numpy matplotlib:matplotlib pytest:pytest PIL:Pillow; do \
+	  $(PYTHON) -c "import $${pair%%:*}" 2>/dev/null || $(PYTHON) -m pip install -q "$${pair#*:}" || exit 1; done
+	@touch $@
 
 layout: build/extracted/moret_front_merged.spice
 
@@ -32,7 +44,7 @@ build/layout/moret_front.gds: $(LAYOUT)
 
 # Magic's extraction has a device for every finger, which slows every run that holds moret_front about
 # five times; the simulated netlist takes each set of parallel fingers as one device, as the schematic has it
-build/extracted/moret_front_merged.spice: build/layout/moret_front.gds $(NETLISTS) spice/moret_front.spice moret/extraction.py
+build/extracted/moret_front_merged.spice: build/layout/moret_front.gds $(NETLISTS) spice/moret_front.spice moret/extraction.py | $(VENV)
 	signoff extract layout/extract.toml moret_front
 	$(PYTHON) -m moret.extraction build/extracted/moret_front.spice $@
 
@@ -48,14 +60,15 @@ doc/moret_front_layout.png: build/layout/moret_front.gds layout/plot.py
 	$(PYEXE) layout/plot.py $< $@
 
 # the configurations run side by side, each into its own log, which is printed when both are done
-test: netlists layout model
+test: netlists layout model | $(VENV)
 	$(PYTHON) -m pytest -q tests
 	@for config in $(CONFIGS); do name=$$(basename $$config .toml); \
 	  ( signoff run $$config >build/$$name.run.log 2>&1; echo $$? >build/$$name.run.status ) & done; wait
 	@status=0; for config in $(CONFIGS); do name=$$(basename $$config .toml); cat build/$$name.run.log; \
 	  [ "$$(cat build/$$name.run.status)" = 0 ] || status=1; done; exit $$status
 
-modulator: netlists
+# the sine bench at tt through signoff, with the extracted front, as CI runs it
+modulator: netlists layout | $(VENV)
 	$(PYTHON) -m moret.modulator --out build/modulator
 
 # the test tone read through the whole modulator, 1024 cycles at tt, outside CI
@@ -64,20 +77,20 @@ testtone: netlists
 
 # the test tone read on transistors at the picked code and four codes to each side, beside the model, outside
 # CI; writes build/tracking/table.md
-tracking: netlists layout model
+tracking: netlists layout model | $(VENV)
 	$(PYTHON) -m moret.tracking --out build/tracking
 
 # the peak SNDR of each corner's die from the CI run, as built and with the changes that could lift it, outside
 # CI; writes build/sndr_study/table.md
-sndr-study: model
+sndr-study: model | $(VENV)
 	$(PYTHON) -m moret.sndr_study build/signoff/moret/spec/sndr/* --out build/sndr_study
 
 # each block's bench at the crossed corners, outside CI; writes build/crossed/table.md
-crossed: netlists
+crossed: netlists | $(VENV)
 	$(PYTHON) -m moret.crossed --out build/crossed
 
 # the datasheet's plots from the last whole run's spec folder
-plots:
+plots: | $(VENV)
 	$(PYTHON) -m moret.plots datasheet build/signoff/moret/spec --out doc
 
 clean:

@@ -1,9 +1,13 @@
 import argparse
+import os
+import re
+import subprocess
+import time
 from pathlib import Path
 
 import numpy as np
 
-from . import bitstream, blocks, design, measure, ngspice
+from . import bitstream, design, ngspice
 
 BENCH = ngspice.ROOT / "benches" / "modulator_bench.spice"
 # pin name, source and its voltage; the 10 ohm reference sources lose under 1 uW
@@ -125,26 +129,95 @@ def state_settle_time(time, states, period, cycles, margin, limit, floor=0.0):
     return settled
 
 
-def main():
-    parser = argparse.ArgumentParser(description="run the whole modulator on transistors and plot its output spectrum")
-    parser.add_argument("--cycles", type=int, default=1024)
-    parser.add_argument("--settle", type=int, default=64)
-    parser.add_argument("--amplitude", type=float, default=0.5, help="tone amplitude in full-scale units")
-    parser.add_argument("--out", default="build/modulator")
-    args = parser.parse_args()
+def ngspice_cpu_s(folder):
+    """CPU time so far of the ngspice process that runs in folder, from /proc; None if there is none."""
+    for entry in Path("/proc").glob("[0-9]*"):
+        try:
+            if (entry / "comm").read_text().strip() != "ngspice" or Path(os.readlink(entry / "cwd")) != folder:
+                continue
+            fields = (entry / "stat").read_text().rsplit(")", 1)[1].split()
+            return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+        except (OSError, ValueError, IndexError):
+            continue
+    return None
 
-    context = ngspice.Context(args.out, "tt")
-    code = blocks.nearest_code(blocks.integrator_sweep(context))
-    tone_bin = round(250e3 * args.cycles / design.FS_HZ)
-    params = {"code": code, "tone_fs": args.amplitude, "tone_hz": tone_bin * design.FS_HZ / args.cycles}
-    bits, found = transient(context, args.cycles + args.settle, params)
-    record = bits[args.settle:]
-    print(f"code = {code}")
-    print(f"tone_fs = {measure.tone(record, design.FS_HZ, tone_bin):.6f}")
-    print(f"sndr_db = {measure.sndr(record, design.FS_HZ, design.BAND_HZ, tone_bin):.3f}")
-    print(f"power_mw = {power_mw(found, context.vdd):.4f}")
+
+def follow(process, folder, every):
+    """Say which step of the sine bench runs, and how far the transient has got, until the bench ends."""
+    said, last = set(), time.monotonic()
+    while process.poll() is None:
+        time.sleep(2)
+        if "sweep" not in said and (folder / "integrators.sp").is_file():
+            print("block run: AC sweep of both integrators at codes 0 to 31, to pick the code", flush=True)
+            said.add("sweep")
+        deck = folder / "sine.sp"
+        if "transient" not in said and deck.is_file():
+            code = re.search(r"(?m)^\.param .*\bcode=(\d+)", deck.read_text())
+            print(f"transient: code {code[1] if code else '?'}, 64 + 1024 cycles (17 us) at tt", flush=True)
+            said.add("transient")
+        if "transient" in said and time.monotonic() - last >= every:
+            cpu = ngspice_cpu_s(folder)
+            if cpu is not None:
+                print(f"  transient running, {cpu / 60:.1f} CPU-min so far", flush=True)
+            last = time.monotonic()
+    return process.returncode
+
+
+# each figure beside the datasheet row that the same bench and corner gave
+DATASHEET_ROWS = {
+    "amplitude_error_fs_pct": "Tone amplitude error (sine, tt; limit -1 to 1 % FS)",
+    "sndr_db": "SNDR of that record (sine, tt)",
+    "power_mw": "Power, net of all pins (dc_transfer at tt and 0 FS; this is the tone's record)",
+}
+
+
+def summary(found, netlist):
+    """Lines that say what the sine bench simulated and its figures, from its name = number lines."""
+    missing = [name for name in ("code", "tone_fs", *DATASHEET_ROWS) if name not in found]
+    if missing:
+        raise SystemExit(f"the sine bench printed no {', '.join(missing)}")
+    if not found["tone_fs"] > 0:
+        raise SystemExit(f"the sine bench found no tone (tone_fs = {found['tone_fs']})")
+    figures = [
+        ("tone amplitude error", f"{found['amplitude_error_fs_pct']:+.3f} % FS ({20 * np.log10(found['tone_fs']):.2f} dBFS)",
+         DATASHEET_ROWS["amplitude_error_fs_pct"]),
+        ("SNDR in 1 MHz", f"{found['sndr_db']:.1f} dB", DATASHEET_ROWS["sndr_db"]),
+        ("power", f"{found['power_mw']:.2f} mW", DATASHEET_ROWS["power_mw"]),
+    ]
+    lines = [f"simulated: moret_front {netlist}, the other blocks schematic, tt, code {int(found['code'])}, "
+             "the code nearest design in the block run of both integrators",
+             f"{'figure':22}{'this run':28}compare with the datasheet's row"]
+    lines += [f"{name:22}{value:28}{row}" for name, value, row in figures]
+    return lines
+
+
+def main():
+    parser = argparse.ArgumentParser(description="run the sine bench at tt, as CI runs it, and plot its output spectrum")
+    parser.add_argument("--out", default="build/modulator")
+    parser.add_argument("--every", type=float, default=60, help="seconds between progress lines of the transient")
+    args = parser.parse_args()
+    out = Path(args.out).resolve()
+    out.mkdir(parents=True, exist_ok=True)
+    folder = out / "sim" / "spec" / "sine" / "tt"
+
+    print("MORET at tt (1.80 V, 27 C) on transistors: the sine bench of signoff/moret.toml, as CI runs it", flush=True)
+    command = ["signoff", "sim", "signoff/moret.toml", "sine", "--corner", "tt", "-j", "1", "--out", str(out / "sim")]
+    with open(out / "signoff.log", "w") as log:
+        process = subprocess.Popen(command, cwd=ngspice.ROOT, stdout=log, stderr=subprocess.STDOUT)
+        status = follow(process, folder, args.every)
+    if status:
+        print((out / "signoff.log").read_text())
+        raise SystemExit(f"signoff sim failed with status {status}; its log is {out / 'signoff.log'}")
+
     from . import plots
-    plots.spectrum(record, design.FS_HZ, Path(args.out) / "spectrum.png", f"MORET output at tt, code {code}")
+    netlist = "extracted" if plots.EXTRACTED.search((folder / "cells.spice").read_text()) else "schematic"
+    found = ngspice.values((folder / "command.log").read_text())
+    print("\n".join(summary(found, netlist)))
+
+    bits, _ = bitstream.read(folder / "sine.bits")
+    title = f"MORET output at tt, code {int(found['code'])}, moret_front {netlist}"
+    plots.spectrum(bits[plots.SINE_SETTLE:], design.FS_HZ, out / "spectrum.png", title)
+    print(f"spectrum: {out / 'spectrum.png'}")
 
 
 if __name__ == "__main__":

@@ -106,3 +106,22 @@ def test_state_settle_time_floor_keeps_an_idle_slip_inside_the_range():
     assert modulator.state_settle_time(time, [slipping], design.PERIOD, 48, 0.5, 0.8) == pytest.approx(1000e-9, abs=0.2e-9)
     overloaded = sign * np.where(time < 600e-9, 0.9, 0.1)
     assert modulator.state_settle_time(time, [overloaded], design.PERIOD, 48, 0.5, 0.8, 0.2) == pytest.approx(600e-9, abs=0.2e-9)
+
+
+# the main job's summary of the sine bench
+
+SINE = {"code": 12, "tone_fs": 0.500515, "amplitude_error_fs_pct": 0.103, "sndr_db": 54.62, "power_mw": 3.9647}
+
+
+def test_summary_says_what_ran_and_gives_each_figure():
+    lines = modulator.summary(SINE, "extracted")
+    assert lines[0].startswith("simulated: moret_front extracted") and "code 12" in lines[0]
+    assert "+0.103 % FS (-6.01 dBFS)" in lines[2] and "Tone amplitude error" in lines[2]
+    assert "54.6 dB" in lines[3] and "3.96 mW" in lines[4]
+
+
+@pytest.mark.parametrize("change", [{"sndr_db": None}, {"power_mw": None}, {"tone_fs": 0.0}])
+def test_summary_fails_on_a_missing_figure_or_tone(change):
+    found = {key: value for key, value in (SINE | change).items() if value is not None}
+    with pytest.raises(SystemExit):
+        modulator.summary(found, "extracted")
