@@ -127,7 +127,7 @@ def summary(runs):
     """Runs, minutes and how they were read, for one bench's list of (point, how, seconds)."""
     known = [(seconds, point) for point, how, seconds in runs if seconds is not None]
     hows = {how for _, how, _ in runs}
-    text = f"{len(runs)} runs, {minutes(sum(seconds for seconds, _ in known))}"
+    text = f"{len(runs)} run{'s' if len(runs) != 1 else ''}, {minutes(sum(seconds for seconds, _ in known))}"
     if "wall" in hows:
         text += " (wall time of the decks' logs)"
     if "unknown" in hows:

@@ -60,8 +60,8 @@ def test_totals_add_printed_wall_and_faults(tmp_path):
     assert total == pytest.approx(318)
     text = "\n".join(lines)
     assert "moret dc_transfer: 2 runs, 3.0 min, longest 2.0 min (tt_vin_fs_0)" in text
-    assert "loop2: 1 runs, 0.5 min (wall time of the decks' logs)" in text
-    assert "test_resistor_short: trim 1 runs, 1.5 min; build 0.2 min (wall)" in text
+    assert "loop2: 1 run, 0.5 min (wall time of the decks' logs)" in text
+    assert "test_resistor_short: trim 1 run, 1.5 min; build 0.2 min (wall)" in text
     assert "the faults' reruns 1.7 min" in text
 
 
