@@ -156,6 +156,24 @@ Where a 300-cycle run spends its time
 Against the landed bench
    On 2026-12-20 the landed bench (commit 5626e51, schematic front) and this one were run side by side on this machine, one core each, with ``signoff sim signoff/moret.toml dc_transfer --corner tt --at vin_fs=0.5 --samples 0 -j 1``. The landed one took 219.3 s of transient analysis (76,322 time points, 15,614 rejected, because its record ran twice) and 238 CPU-s for the whole bench. This one took 117.2 s of analysis and 136 CPU-s for the whole bench, as its ``cpu_s`` line prints (142 s for the command). That is 53 % of the landed transient and 57 % of the landed bench: short of a half by 3 points, with the heavier extracted front and the larger second stage included. With the schematic front (``--schematic``), run alone afterwards, the analysis took 132.2 s. The reading of the run is unchanged: +0.037 % FS here against +0.061 % FS landed, with another code (10 against 11) from the extracted front.
 
+CPU time of a CI run
+   ``.ci/cpu_times.py`` reads every run that signoff leaves in ``build/signoff/NAME/spec/BENCH/POINT``, and every planted fault's rerun, which signoff makes as a sign-off of the named row alone in ``build/signoff/NAME/faults/FAULT/run`` (its bench runs under ``spec`` there, its other checks' times in its ``report.json``, and the fault's build in ``build.log`` beside it). A command bench's run must print ``cpu_s``, the CPU time of its ngspice and model runs, and the script fails on one that prints none or no number. A deck that prints no ``cpu_s`` (loop1, loop2, capbank, summer, retime and the other block decks) is timed from the creation of its ``run.log`` to its last write, which bounds a one-thread run's CPU time from above; where the file system keeps no creation time, those runs are named as not counted. Fault builds and the checks other than spec (lock, DRC, LVS, extraction) are counted by their wall time too, and the total includes the faults' reruns.
+
+Analysis time is not CPU time
+   ngspice's ``Total analysis time`` follows the wall clock on this machine: a DC transfer sample run on 2026-12-20 printed 233.1 s of analysis against 223.1 CPU-s for its whole bench, which includes a 26 s sweep. The sine deck's ``cpu_s`` was that figure, so the landed sine times in the CI records are wall times of the transient. The command benches print ``cpu_s`` from the CPU time of their children, and the sine bench now does the same.
+
+Model build in the mismatch samples
+   Each of the eight mismatch runs of ``dc_transfer`` (four seeds at -0.5 and +0.5 FS at tt) built the die's model as the corner runs do, although only ``dc_transfer_mismatch`` is judged there, on the transistors' figure. The model's block runs (drives, noise, OTA, DAC timing, summer and comparator) take about 66 CPU-s at tt, and the sweep that picks the code 26 s. The bench now stops after the transistors' figures when ``SIGNOFF_SEED`` is set. Side by side on 2026-12-20, with ``signoff sim signoff/moret.toml dc_transfer --corner tt --at vin_fs=0.5 --samples 2 -j 1`` on the landed tree (commit 96bb705) and on this one, sample 1 took 305.4 and 206.4 CPU-s and sample 2 270.5 and 223.1 CPU-s, 0.75 of the landed time over both, with the same readings (-0.2441 and +0.2930 % FS, code 12). The nominal run printed every line of the landed one, model figures included, and only its CPU times differ.
+
+The test-path fault on a short bench
+   ``test_resistor_short`` was aimed at ``trim_ugf_int2``, so the faults check reran the trim bench 12 times (three corners, four seeds), about 16 CPU-minutes of the CI run of 2026-12-20. The slip moves one model parameter, the test path's weight at the summing node (``summer.w_test``, the model's ``weight_test``), which scales the tone that the procedure reads. The project row ``test_weight`` holds that weight within 2.5 % of 0.05748, the design's k1 k2 times the x2 weight. 5 % of tone level moves the picked code by one step, 2.3 % of unity-gain frequency, against the trim rows' 2 % of margin, so 2.5 % costs at most half a step. The summer bench reads 0.05744 at tt, 0.05738 at ss_cold and 0.05747 at ff_hot (27 C), at least 2.4 % inside either bound, and 0.06402, 0.06395 and 0.06406 with the patch applied, 8.7 % past the upper bound. One summer run at tt takes 0.4 s against 107.4 CPU-s for one trim run on the landed tree (2026-12-20, ``signoff sim signoff/moret.toml summer --corner tt --at temp=27 -j 1`` and ``trim --corner tt --samples 0 -j 1``), so the fault's rerun falls from about 1300 to about 1 CPU-s.
+
+The sine bench's code
+   The sine deck held code 12, the code that dc_transfer prints at tt. The bench is now a command bench that takes its code from the AC block run of both integrators at its corner, as dc_transfer does, prints it, and then runs the same record (64 settling and 1024 recorded cycles at -6 dBFS on bin 4, 250 kHz) with the power over the record. From a fresh clone on 2026-12-20 it picked code 12 and read +0.1026 % FS of amplitude error, 54.604 dB of SNDR and 3.978 mW, the datasheet's sine figures to the digit. The sweep adds about 30 s to a bench of 636 CPU-s.
+
+The main job from a fresh clone
+   ``make modulator`` makes the Python environment (a venv of ``/usr/bin/python3`` with the system's packages, installing from PyPI what it lacks), the netlists, the layout and the extraction, and then runs the sine bench at tt through ``signoff sim``, so it simulates the extracted front exactly as CI does. It prints which step runs and the transient's CPU time once a minute. ``git clone -q /work/cicost /tmp/fresh && cd /tmp/fresh && HOME=$(mktemp -d) make modulator`` on 2026-12-20 (commit 8eb24a9, no ``../shared`` needed) took 11 min 58 s and 668 CPU-s and ended with the figures above and the spectrum in ``build/modulator/spectrum.png``.
+
 Crossed corners
 ---------------
 
