@@ -143,22 +143,26 @@ def report(root=ROOT, birth=birth_time, out=print):
     if not folders:
         raise CostError(f"no sign-off run under {root}")
     found = {folder.name: configuration(folder, birth) for folder in folders}
-    totals = defaultdict(float)
+    totals, configs = defaultdict(float), defaultdict(float)
     uncounted = []
 
-    def add(kind, runs, where):
+    def add(kind, how, seconds, name):
+        totals[kind, how] += seconds
+        configs[name] += seconds
+
+    def add_runs(kind, runs, name, where):
         for point, how, seconds in runs:
             if seconds is None:
                 uncounted.append(f"{where} {point}")
             else:
-                totals[kind, how] += seconds
+                add(kind, how, seconds, name)
 
     out("CPU time of each bench, all its runs, from the cpu_s line each prints (ngspice and the model); a deck that prints "
         "none is timed from its log's creation to its last write, which bounds a one-thread run's CPU time from above")
     for name, config in found.items():
         for bench, runs in sorted(config["benches"].items(), key=lambda item: -sum(s or 0 for _, _, s in item[1])):
             out(f"  {name} {bench}: {summary(runs)}")
-            add("benches", runs, f"{name} {bench}")
+            add_runs("benches", runs, name, f"{name} {bench}")
 
     out("Planted faults' reruns")
     for name, config in found.items():
@@ -169,21 +173,22 @@ def report(root=ROOT, birth=birth_time, out=print):
                 uncounted.append(f"{name} {fault} build")
             else:
                 parts.append(f"build {minutes(rerun['build'])} (wall)")
-                totals["faults", "wall"] += rerun["build"]
+                add("faults", "wall", rerun["build"], name)
             for bench, runs in rerun["benches"].items():
-                add("faults", runs, f"{name} {fault} {bench}")
-            totals["faults", "wall"] += sum(rerun["checks"].values())
+                add_runs("faults", runs, name, f"{name} {fault} {bench}")
+            add("faults", "wall", sum(rerun["checks"].values()), name)
             out(f"  {name} {fault}: {'; '.join(parts)}")
 
     out("Other checks, wall time from report.json")
     for name, config in found.items():
         checks = ", ".join(f"{check} {minutes(seconds)}" for check, seconds in sorted(config["checks"].items()))
         out(f"  {name}: {checks or 'none'}")
-        totals["checks", "wall"] += sum(config["checks"].values())
+        add("checks", "wall", sum(config["checks"].values()), name)
 
     printed = sum(value for (_, how), value in totals.items() if how == "printed")
     wall = sum(value for (_, how), value in totals.items() if how == "wall")
     faults = sum(value for (kind, _), value in totals.items() if kind == "faults")
+    out(f"Each configuration with its faults: {', '.join(f'{name} {minutes(value)}' for name, value in configs.items())}")
     out(f"Total with the faults' reruns: {minutes(printed + wall)} ({minutes(printed)} printed as cpu_s, "
         f"{minutes(wall)} wall time of decks, builds and checks; the faults' reruns {minutes(faults)})")
     if uncounted:

@@ -122,3 +122,12 @@ def test_birth_time_of_a_new_file_is_recent(tmp_path):
     path.write_text("x\n")
     born = cpu_times.birth_time(path)
     assert born is None or abs(born - path.stat().st_mtime) < 5
+
+
+def test_each_configuration_has_its_own_sum(tmp_path):
+    root = tree(tmp_path)
+    command_run(root / "moret_front/spec/trim/tt_temp_27_sample_1", "cpu_s = 600\n")
+    report(root / "moret_front", {"drc": 30})
+    lines = []
+    assert cpu_times.report(root, fake_birth, lines.append) == pytest.approx(318 + 630)
+    assert "Each configuration with its faults: moret 5.3 min, moret_front 10.5 min" in lines
