@@ -169,7 +169,7 @@ The test-path fault on a short bench
    ``test_resistor_short`` was aimed at ``trim_ugf_int2``, so the faults check reran the trim bench 12 times (three corners, four seeds), about 16 CPU-minutes of the CI run of 2026-12-20. The slip moves one model parameter, the test path's weight at the summing node (``summer.w_test``, the model's ``weight_test``), which scales the tone that the procedure reads. The project row ``test_weight`` holds that weight within 2.5 % of 0.05748, the design's k1 k2 times the x2 weight. 5 % of tone level moves the picked code by one step, 2.3 % of unity-gain frequency, against the trim rows' 2 % of margin, so 2.5 % costs at most half a step. The summer bench reads 0.05744 at tt, 0.05738 at ss_cold and 0.05747 at ff_hot (27 C), at least 2.4 % inside either bound, and 0.06402, 0.06395 and 0.06406 with the patch applied, 8.7 % past the upper bound. One summer run at tt takes 0.4 s against 107.4 CPU-s for one trim run on the landed tree (2026-12-20, ``signoff sim signoff/moret.toml summer --corner tt --at temp=27 -j 1`` and ``trim --corner tt --samples 0 -j 1``), so the fault's rerun falls from about 1300 to about 1 CPU-s.
 
 The sine bench's code
-   The sine deck held code 12, the code that dc_transfer prints at tt. The bench is now a command bench that takes its code from the AC block run of both integrators at its corner, as dc_transfer does, prints it, and then runs the same record (64 settling and 1024 recorded cycles at -6 dBFS on bin 4, 250 kHz) with the power over the record. From a fresh clone on 2026-12-20 it picked code 12 and read +0.1026 % FS of amplitude error, 54.604 dB of SNDR and 3.978 mW, the datasheet's sine figures to the digit. The sweep adds about 30 s to a bench of 636 CPU-s.
+   The sine deck held code 12, the code that dc_transfer prints at tt. The bench is now a command bench that takes its code from the AC block run of both integrators at its corner, as dc_transfer does, prints it, and then runs the same record (64 settling and 1024 recorded cycles at -6 dBFS on bin 4, 250 kHz) with the power over the record. From a fresh clone on 2026-12-20 it picked code 12 and read +0.1026 % FS of amplitude error, 54.604 dB of SNDR and 3.978 mW, the datasheet's sine figures to the digit, and its 1088 bits equal those of the landed deck (commit 96bb705, ``signoff sim signoff/moret.toml sine --corner tt -j 1``, run the same day). The sweep adds 26 to 37 s to a bench of about 640 CPU-s; the landed deck's run took 612 s of wall time.
 
 The main job from a fresh clone
    ``make modulator`` makes the Python environment (a venv of ``/usr/bin/python3`` with the system's packages, installing from PyPI what it lacks), the netlists, the layout and the extraction, and then runs the sine bench at tt through ``signoff sim``, so it simulates the extracted front exactly as CI does. It prints which step runs and the transient's CPU time once a minute. ``git clone -q /work/cicost /tmp/fresh && cd /tmp/fresh && HOME=$(mktemp -d) make modulator`` on 2026-12-20 (commit 8eb24a9, no ``../shared`` needed) took 11 min 58 s and 668 CPU-s and ended with the figures above and the spectrum in ``build/modulator/spectrum.png``.
