@@ -125,3 +125,22 @@ def test_releases_finds_each_rising_edge():
         modulator.releases(time, once[:-1], 1.8)
     with pytest.raises(ngspice.SimulationError):
         modulator.releases(time, np.where(time < 600e-9, np.nan, 1.8), 1.8)
+
+
+# the main job's summary of the sine bench
+
+SINE = {"code": 12, "tone_fs": 0.500515, "amplitude_error_fs_pct": 0.103, "sndr_db": 54.62, "power_mw": 3.9647}
+
+
+def test_summary_says_what_ran_and_gives_each_figure():
+    lines = modulator.summary(SINE, "extracted")
+    assert lines[0].startswith("simulated: moret_front extracted") and "code 12" in lines[0]
+    assert "+0.103 % FS (-6.01 dBFS)" in lines[2] and "Tone amplitude error" in lines[2]
+    assert "54.6 dB" in lines[3] and "3.96 mW" in lines[4]
+
+
+@pytest.mark.parametrize("change", [{"sndr_db": None}, {"power_mw": None}, {"tone_fs": 0.0}])
+def test_summary_fails_on_a_missing_figure_or_tone(change):
+    found = {key: value for key, value in (SINE | change).items() if value is not None}
+    with pytest.raises(SystemExit):
+        modulator.summary(found, "extracted")
