@@ -88,7 +88,7 @@ sndr-study: model | $(VENV)
 # the picked code against the tester's tone level, DC level and tone frequency, on the model of each die of the
 # last whole run's trim bench, outside CI; writes build/trim_study/table.md
 trim-study: model | $(VENV)
-	$(PYTHON) -m moret.trim_study build/signoff/moret/spec/trim/* --out build/trim_study
+	$(PYTHON) -m moret.trim_study build/signoff/moret/spec/trim/* --jobs 4 --out build/trim_study
 
 # each block's bench at the crossed corners, outside CI; writes build/crossed/table.md
 crossed: netlists | $(VENV)

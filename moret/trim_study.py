@@ -1,5 +1,6 @@
 import argparse
 import dataclasses
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import design, model, trim
@@ -81,18 +82,21 @@ def main():
     parser = argparse.ArgumentParser(description="picked code against the tester's tone level, DC level and tone frequency")
     parser.add_argument("runs", nargs="+", help="trim bench run folders, each holding captures/*.params")
     parser.add_argument("--out", default="build/trim_study")
+    parser.add_argument("--jobs", type=int, default=1, help="dies studied side by side")
     args = parser.parse_args()
 
     lines = ["| Die | Tester's change | Value | Code | Integrator 1 (%) | Integrator 2 (%) |", "|---|---|---|---|---|---|"]
-    results = {}
+    dies = {}
     for run in args.runs:
         files = sorted(Path(run, "captures").glob("*.params"))
         if not files:
             parser.error(f"{run} holds no captures/*.params")
-        die, _ = model.read_parameters(files[0])
-        name = Path(run).name
-        results[name] = study(die, Path(args.out) / name)
-        for change, value, code, first, second, failure in results[name]:
+        dies[Path(run).name] = model.read_parameters(files[0])[0]
+    with ThreadPoolExecutor(args.jobs) as pool:
+        studied = pool.map(lambda name: study(dies[name], Path(args.out) / name), dies)
+        results = dict(zip(dies, studied))
+    for name, rows in results.items():
+        for change, value, code, first, second, failure in rows:
             if code is None:
                 lines.append(f"| {name} | {change} | {value:g} | rejected | {failure} | |")
             else:
