@@ -309,6 +309,9 @@ DAC path ratio read 2.7 % high at ss_cold
 Test-tone reading on transistors (DR-19)
    ``make tracking`` ran on 2026-12-20 on commit d952ebf, whose circuit is that of the CI run on 7a6ee08. At tt, with the front extracted, the procedure picked code 12 on the die's model, and the whole modulator on transistors read the tone at codes 8, 12 and 16. Each record is 4096 periods after 64, with the tone on bin 97 (1.516 MHz) at twice the procedure's level and the procedure's DC input, so that the reading's spread over dither levels and tone phases is about 0.07 dB on the model, against 0.4 dB a code. The transistors read -34.720, -33.057 and -31.583 dB, and the model at the same codes and stimulus -35.001, -33.058 and -31.644 dB: 0.392 against 0.420 dB a code, and within 0.28 dB at each code (``build/tracking/table.md``). Each transistor record took about 63 CPU-minutes. The reading tracks the code on transistors as on the model, and the model's slope is 7 % steeper, so a die whose model is off by a reading of 0.1 dB would be trimmed about a quarter of a code away.
 
+Tester's tolerances on the test tone (DR-23)
+   The reading is the tone's level in the bitstream over the level the procedure assumes, so a tester whose tone is off in level moves every reading by the same number of dB and can move the picked code. ``python3 -m moret.trim_study``, the command behind ``make trim-study``, runs the procedure's whole scan on the model of each die of a trim bench run, once as specified and once for each change of the tester's stimulus alone: tone level from 0.90 to 1.10 times, DC level from 0 to 60 mV, and tone frequency up to half a bin off 1531 fs/2^16. On 2026-12-20 it was run on the six dies of ``signoff sim signoff/moret.toml trim --corner tt,ss_cold,ff_hot --samples 2`` (commit 6d78ccd). With the specified stimulus the worst trimmed error of either integrator is 1.96 % (ss_cold, seed 2, integrator 2). A tone level from 0.99 to 1.01 times moved one or two dies to the other code of their bracketing pair and left the worst at 1.96 %; 0.98 gave 2.35 %, 1.02 gave 4.57 % (ss_cold, seed 2, code 2 for 3, integrator 1) and 0.95 gave 4.73 %. The ss_cold dies are the sensitive ones, because a step of one code is 3.2 % there and their two integrators lie 3.2 % apart, so a die whose pick moves by one code leaves one integrator outside 4 %. Every DC level from 0 to 60 mV, the 46.7 mV whose idle tone falls on the test tone's bin included, and every frequency offset up to half a bin moved only dies that sit between two codes and left the worst at 1.96 %. The datasheet therefore asks for the tone's level within 1 %, source impedance included, and a tone locked to the clock.
+
 Whole modulator
 ---------------
 
