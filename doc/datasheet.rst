@@ -332,6 +332,25 @@ The code is set once per die on a tester. The procedure reads the noise transfer
 
 The target is -33.249 dB, the reading of the ideal loop at the same capture. The scan returns the nearer, in dB, of the first code at or below the target and the code above it. It fails, and the die is rejected, when no code reaches the target (including code 31 already at or below it), when a reading is not finite, when all readings are equal, or when a capture holds more than 15 equal bits in a row, which marks an overloaded loop. Codes whose effective RC falls below about 0.7 of design make the loop unstable, and their readings can land near target, so the scan never starts from the low end.
 
+The tester's stimulus must hold these tolerances, which a model study of the whole scan on six dies over the three corners found to keep the worst trimmed error at 1.96 %, its value with an exact stimulus (design notes, Tester's tolerances on the test tone).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 25 45
+
+   * - Quantity
+     - Tolerance
+     - Effect outside it
+   * - Tone level, testp - testn
+     - 1 V +-1 %, source impedance included
+     - 2 % high moved an ss_cold die one code and its first integrator to +4.57 %. Each pin's source impedance adds to the 144 kohm test resistor, so 1.45 kohm costs 1 %.
+   * - Tone frequency
+     - locked to clk, within half a bin (488 Hz) of 1.4951 MHz
+     - none seen up to half a bin off
+   * - DC level at vin
+     - 27.1 mV, any level from 0 to 60 mV
+     - none seen in that range
+
 Application notes
 -----------------
 
