@@ -10,8 +10,14 @@ WINDOW = 256
 
 vin = float(os.environ["SIGNOFF_VIN_FS"])
 context = ngspice.Context(os.environ["SIGNOFF_DIR"])
-ugfs = blocks.integrator_sweep(context)
-code = blocks.nearest_code(ugfs)
+sample = bool(os.environ.get("SIGNOFF_SEED"))
+
+# a mismatch sample needs only its code; a corner run's model fits the bank to every code
+if sample:
+    code, _ = blocks.nearest_code_search(context)
+else:
+    ugfs = blocks.integrator_sweep(context)
+    code = blocks.nearest_code(ugfs)
 bits, found = modulator.transient(context, CYCLES, {"code": code, "vin_fs": vin}, name="dc_transfer", window=WINDOW)
 mean = measure.sinc2_mean(bits, WINDOW)
 first, second = modulator.swings(found)
@@ -30,7 +36,7 @@ print(f"tran_rejected = {found['rejected']:.0f}")
 print(f"tran_iterations = {found['iterations']:.0f}")
 
 # no row reads a mismatch sample's model, so it is built only in the corner runs
-if os.environ.get("SIGNOFF_SEED"):
+if sample:
     print(f"cpu_s = {ngspice.children_cpu_s():.1f}")
     sys.exit(0)
 

@@ -12,7 +12,7 @@ AMPLITUDE_FS = 0.5
 TONE_BIN = 4
 
 context = ngspice.Context(os.environ["SIGNOFF_DIR"])
-code = blocks.nearest_code(blocks.integrator_sweep(context))
+code, _ = blocks.nearest_code_search(context)
 print(f"code = {code}", flush=True)
 
 params = {"code": code, "tone_fs": AMPLITUDE_FS, "tone_hz": TONE_BIN * design.FS_HZ / RECORD}

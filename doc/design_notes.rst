@@ -174,6 +174,9 @@ The sine bench's code
 The main job from a fresh clone
    ``make modulator`` makes the Python environment (a venv of ``/usr/bin/python3`` with the system's packages, installing from PyPI what it lacks), the netlists, the layout and the extraction, and then runs the sine bench at tt through ``signoff sim``, so it simulates the extracted front exactly as CI does. It prints which step runs and the transient's CPU time once a minute. ``git clone -q /work/cicost /tmp/fresh && cd /tmp/fresh && HOME=$(mktemp -d) make modulator`` on 2026-12-20 (commit 8eb24a9, no ``../shared`` needed) took 11 min 58 s and 668 CPU-s and ended with the figures above and the spectrum in ``build/modulator/spectrum.png``.
 
+Code search in the benches that need only the code
+   Every whole-circuit bench picks its code from an AC run of both integrators, and a sweep of all 32 codes takes about 25 CPU-s at tt, almost all of it in the 32 operating points and AC analyses. The start-up, sine and loop-delay benches and the DC transfer's mismatch samples need only the code nearest design, so they sweep every fourth code and code 31, then the codes from two below to two above the pair between which the integrators' mean error changes sign, 14 to 16 codes in all. The benches that fit the model's bank to every code (the DC transfer's corner runs, trim and sndr) still sweep all 32. On the 57 sweeps of all 32 codes that lay on disk on 2026-12-20 (tt, ss_cold, ff_hot, both passives crossings, mismatch samples, codes 1 to 29 picked), the search picks the code of the full sweep every time. Side by side on one core at tt (header and cells of a trim run of commit 6d78ccd, two repeats), the full sweep took 23.2 and 27.1 CPU-s and the search 13.3 and 15.6 CPU-s, a ratio of 0.57.
+
 Crossed corners
 ---------------
 

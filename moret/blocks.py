@@ -53,6 +53,47 @@ def integrator_sweep(context, codes=design.CODES, name="integrators"):
     return {code: unity_crossings(np.loadtxt(context.folder / f"{name}_{code}.txt", skiprows=1)) for code in codes}
 
 
+# every fourth code and the top one, then the codes around where the integrators' mean error changes sign
+COARSE_CODES = (0, 4, 8, 12, 16, 20, 24, 28, 31)
+NEAR = 2
+
+
+def near_codes(ugfs):
+    """Codes to sweep after a coarse sweep: from NEAR below to NEAR above the pair of swept codes between which
+    the integrators' mean error changes sign, or around the end whose error is smaller where it never does.
+
+    Both integrators lose frequency as the code rises, so the mean error falls with the code, and the code
+    nearest design by the sum of squared errors lies beside its sign change.
+    """
+    errors = errors_pct(ugfs)
+    codes = sorted(errors)
+    if len(codes) < 2:
+        raise ngspice.SimulationError("a coarse sweep needs two codes at least")
+    means = [sum(errors[code]) / 2 for code in codes]
+    if not all(np.isfinite(means)):
+        raise ngspice.SimulationError("a unity-gain frequency is missing or not finite")
+    if any(later > earlier for earlier, later in zip(means, means[1:])):
+        raise ngspice.SimulationError("the integrators' mean error rises with the code somewhere, which no bank does")
+    crossings = [index for index in range(len(codes) - 1) if means[index] >= 0 > means[index + 1]]
+    if crossings:
+        low, high = codes[crossings[0]], codes[crossings[0] + 1]
+    else:
+        low = high = codes[0] if abs(means[0]) < abs(means[-1]) else codes[-1]
+    wanted = range(max(low - NEAR, design.CODES[0]), min(high + NEAR, design.CODES[-1]) + 1)
+    return [code for code in wanted if code not in errors]
+
+
+def nearest_code_search(context, name="integrators"):
+    """The code nearest design from a sweep of COARSE_CODES and one of the codes near the best of them, about half
+    the work of a sweep of every code; returns (code, the name of the sweep whose files hold that code)."""
+    ugfs = integrator_sweep(context, COARSE_CODES, name)
+    near = near_codes(ugfs)
+    if near:
+        ugfs |= integrator_sweep(context, near, f"{name}_near")
+    code = nearest_code(ugfs)
+    return code, name if code in COARSE_CODES else f"{name}_near"
+
+
 def excess_delays(folder, code, name="integrators", frequency_hz=EXCESS_HZ):
     """Each integrator's excess delay in ns at one code, from the phases that integrator_sweep wrote."""
     table = np.loadtxt(Path(folder) / f"{name}_{code}.txt", skiprows=1)

@@ -97,3 +97,45 @@ def test_excess_delays_read_the_sweep_at_ten_megahertz(tmp_path):
     np.savetxt(tmp_path / "integrators_8.txt", table[:60], header="frequency m1 m2 p1 p2", comments="")
     with pytest.raises(ngspice.SimulationError):
         blocks.excess_delays(tmp_path, 8)
+
+
+def die_ugfs(first_rc, second_rc, codes=design.CODES):
+    """Integrator frequencies of a die whose time constants are first_rc and second_rc times design."""
+    first, second = design.design_ugf_hz()
+    return {code: (first / (first_rc * (design.FIXED_UNITS + code) / design.DESIGN_UNITS),
+                   second / (second_rc * (design.FIXED_UNITS + code) / design.DESIGN_UNITS)) for code in codes}
+
+
+@pytest.mark.parametrize("first_rc", [0.70, 0.75, 0.85, 1.0, 1.02, 1.15, 1.31, 1.45])
+@pytest.mark.parametrize("split", [0.97, 1.0, 1.03])
+def test_search_finds_the_code_of_a_full_sweep(first_rc, split):
+    full = die_ugfs(first_rc, first_rc * split)
+    coarse = {code: full[code] for code in blocks.COARSE_CODES}
+    swept = coarse | {code: full[code] for code in blocks.near_codes(coarse)}
+    assert blocks.nearest_code(swept) == blocks.nearest_code(full)
+    assert len(swept) <= 16
+
+
+def test_near_codes_bracket_the_sign_change():
+    coarse = die_ugfs(1.0, 1.0, blocks.COARSE_CODES)
+    assert {14, 15, 17, 18} <= set(blocks.near_codes(coarse))
+    # 1.25 times design reaches design at code 7.2, between the swept 4 and 8
+    slow = die_ugfs(1.25, 1.25, blocks.COARSE_CODES)
+    assert blocks.near_codes(slow) == [2, 3, 5, 6, 7, 9, 10]
+
+
+@pytest.mark.parametrize("rc, expected", [(0.5, [29, 30]), (2.0, [1, 2])])
+def test_near_codes_without_a_sign_change_take_the_nearer_end(rc, expected):
+    assert blocks.near_codes(die_ugfs(rc, rc, blocks.COARSE_CODES)) == expected
+
+
+def test_near_codes_fail_on_bad_sweeps():
+    coarse = die_ugfs(1.0, 1.0, blocks.COARSE_CODES)
+    with pytest.raises(ngspice.SimulationError):
+        blocks.near_codes({0: coarse[0]})
+    with pytest.raises(ngspice.SimulationError):
+        blocks.near_codes(coarse | {8: (math.nan, 1e6)})
+    bumpy = dict(coarse)
+    bumpy[24] = (2 * coarse[24][0], 2 * coarse[24][1])
+    with pytest.raises(ngspice.SimulationError):
+        blocks.near_codes(bumpy)
