@@ -39,9 +39,12 @@ xclock vdd 0 clk clkr clks moret_clock
 xquant vdd 0 sump sumn clks clkr q qb r rb dout moret_quantizer
 cdout dout 0 50f
 
-* the start-up reset, released, with the wire loads that moret gives it; its n-wells at the vrefp pin's level
+* the start-up reset, released, with the wire loads that moret gives it; its n-wells at the vrefp pin's level.
+* 1 kohm from vdd outdrives the latch's held state, so the operating point has it released whatever path
+* the solver takes, and carries no current once it is
 vwell well 0 1.4
-xreset vdd 0 well vcm clk cms1 cms2 x1p x1n vg1p vg1n x2p x2n vg2p vg2n moret_reset
+xreset vdd 0 well vcm clk cms1 cms2 x1p x1n vg1p vg1n x2p x2n vg2p vg2n rel moret_reset
+rrel vdd rel 1k
 cwrvg1p vg1p 0 3f
 cwrvg1n vg1n 0 3f
 cwrvg2p vg2p 0 3f
@@ -56,6 +59,3 @@ cwrcms2 cms2 0 5f
 xreturn1 vcm x1p x1n vg1p vg1n integrator_fixture
 xreturn2 vcm x2p x2n vg2p vg2n integrator_fixture
 .ends
-
-* the loop decks name the chain xchain; with clk held the reset's latch keeps the released state it starts in
-.nodeset v(xchain.xreset.rel)={vdd}

@@ -1,16 +1,18 @@
 * tian probes: vip/vin in series from the virtual grounds (drvp, drvn) to the OTA inputs, iip/iin
 * into the virtual grounds; vcp/icp the same between cms (drvc) and cmi.
-* results are forced to 0 when the operating point is more than 50 mV off.
+* results are forced to 0 when the operating point is more than 50 mV off, or the start-up reset's latch
+* (xchain.rel) is not released.
 
 .control
 foreach c 0 31
   alterparam code = $c
   reset
-  save v(outp) v(outn) v(vcm) v(drvp) v(drvn) v(drvc) i(vip) i(vin) i(vcp)
+  save v(outp) v(outn) v(vcm) v(drvp) v(drvn) v(drvc) i(vip) i(vin) i(vcp) v(vdd) v(xchain.rel)
   op
   let out_cm_mv = 1000*((v(outp) + v(outn))/2 - v(vcm))
   let out_diff_mv = 1000*(v(outp) - v(outn))
-  let op_valid = abs(out_cm_mv) lt 50 and abs(out_diff_mv) lt 50
+  let reset_rel_v = v(xchain.rel)
+  let op_valid = abs(out_cm_mv) lt 50 and abs(out_diff_mv) lt 50 and reset_rel_v gt 0.9*v(vdd)
 
   alter @vip[acmag] = 1
   alter @vin[acmag] = 1
@@ -55,13 +57,14 @@ foreach c 0 31
 
   let out_cm_mv = op1.out_cm_mv
   let out_diff_mv = op1.out_diff_mv
+  let reset_rel_v = op1.reset_rel_v
   let op_valid = op1.op_valid
   let ugf_mhz = op_valid*ugf/1e6
   let pm_deg = op_valid*pm
   let cm_ugf_mhz = op_valid*cm_ugf/1e6
   let cm_pm_deg = op_valid*cm_pm
   echo "code = $c"
-  print out_cm_mv out_diff_mv op_valid ugf_mhz pm_deg cm_ugf_mhz cm_pm_deg
+  print out_cm_mv out_diff_mv reset_rel_v op_valid ugf_mhz pm_deg cm_ugf_mhz cm_pm_deg
   destroy all
 end
 .endc

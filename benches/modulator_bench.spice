@@ -43,8 +43,8 @@ rtrim4 t4 trim4 1k
 xdut vdd 0 inp inn vrefp vrefn vcm ibias clk trim0 trim1 trim2 trim3 trim4 test_en testp testn dout moret
 
 * the start-up reset's latch: released where the supply starts up, held where it ramps from zero
-.ic v(xdut.xreset.rel)={vdd*supply_start}
-.meas tran reset_rel_t0_v find v(xdut.xreset.rel) at=0
+.ic v(xdut.released)={vdd*supply_start}
+.meas tran reset_rel_t0_v find v(xdut.released) at=0
 
 * next logic input and its wire
 cdout dout 0 50f

@@ -21,17 +21,17 @@ rsense in out 50k
 vfast vddf 0 pwl(0 0 20n {vdd})
 xsf1 cmsf1 sense_source ramp=20n settle=300n
 xsf2 cmsf2 sense_source ramp=20n settle=350n
-xfast vddf 0 vrefp vcm clk cmsf1 cmsf2 xf1p xf1n vgf1p vgf1n xf2p xf2n vgf2p vgf2n moret_reset
+xfast vddf 0 vrefp vcm clk cmsf1 cmsf2 xf1p xf1n vgf1p vgf1n xf2p xf2n vgf2p vgf2n relf moret_reset
 vslow vdds 0 pwl(0 0 500n {vdd})
 xss1 cmss1 sense_source ramp=500n settle=300n
 xss2 cmss2 sense_source ramp=500n settle=350n
-xslow vdds 0 vrefp vcm clk cmss1 cmss2 xs1p xs1n vgs1p vgs1n xs2p xs2n vgs2p vgs2n moret_reset
+xslow vdds 0 vrefp vcm clk cmss1 cmss2 xs1p xs1n vgs1p vgs1n xs2p xs2n vgs2p vgs2n rels moret_reset
 
 * a sense held 50 mv above vcm: only the timeout can release
 vstuck vddt 0 pwl(0 0 20n {vdd})
 vtsense tsense 0 0.95
 rtsense tsense cmst 50k
-xstuck vddt 0 vrefp vcm clk cmst cmst xt1p xt1n vgt1p vgt1n xt2p xt2n vgt2p vgt2n moret_reset
+xstuck vddt 0 vrefp vcm clk cmst cmst xt1p xt1n vgt1p vgt1n xt2p xt2n vgt2p vgt2n relt moret_reset
 
 * integrator stand-ins for the held nodes: outputs through 1 kohm, 3 pf from each virtual ground to the far output
 .subckt integrator_load vcm xp xn vgp vgn
@@ -46,9 +46,9 @@ xlt vcm xt1p xt1n vgt1p vgt1n integrator_load
 
 
 .control
-save v(vddf) v(vdds) v(vddt) v(xfast.rel) v(xslow.rel) v(xstuck.rel) v(xstuck.rst) v(vgf1p) v(vgf1n) v(vcm) i(vfast)
+save v(vddf) v(vdds) v(vddt) v(relf) v(rels) v(relt) v(xstuck.rst) v(vgf1p) v(vgf1n) v(vcm) i(vfast)
 tran 0.1n 1.2u 0 1n
-wrdata reset_tran.txt v(vddf) v(xfast.rel) v(vdds) v(xslow.rel) v(vddt) v(xstuck.rel) v(xstuck.rst)
+wrdata reset_tran.txt v(vddf) v(relf) v(vdds) v(rels) v(vddt) v(relt) v(xstuck.rst)
 + v(vgf1p) v(vgf1n) v(vcm)
 meas tran released_i avg i(vfast) from=1.0u to=1.2u
 meas tran released_vdd avg v(vddf) from=1.0u to=1.2u

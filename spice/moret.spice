@@ -21,7 +21,7 @@ xquant vdd vss sump sumn clks clkr q qb r rb dout moret_quantizer
 xclock vdd vss clk clkr clks moret_clock
 
 * holds both integrators' states from power-up until both common modes settle
-xreset vdd vss vrefp vcm clk cms1 cms2 x1p x1n vg1p vg1n x2p x2n vg2p vg2n moret_reset
+xreset vdd vss vrefp vcm clk cms1 cms2 x1p x1n vg1p vg1n x2p x2n vg2p vg2n released moret_reset
 
 * estimated wire loads
 cwsp sump vss 10f

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -10 80 -10 {}
-L 4 -80 170 80 170 {}
-L 4 -80 -10 -80 170 {}
-L 4 80 -10 80 170 {}
+L 4 -80 190 80 190 {}
+L 4 -80 -10 -80 190 {}
+L 4 80 -10 80 190 {}
 B 5 -102.5 7.5 -97.5 12.5 {name=vdd dir=inout}
 L 7 -100 10 -80 10 {}
 T {vdd} -75 4 0 0 0.2 0.2 {}
@@ -56,5 +56,8 @@ T {vg2p} 75 124 0 1 0.2 0.2 {}
 B 5 97.5 147.5 102.5 152.5 {name=vg2n dir=inout}
 L 7 100 150 80 150 {}
 T {vg2n} 75 144 0 1 0.2 0.2 {}
-T {@symname} -60 180 0 0 0.25 0.25 {}
+B 5 97.5 167.5 102.5 172.5 {name=rel dir=inout}
+L 7 100 170 80 170 {}
+T {rel} 75 164 0 1 0.2 0.2 {}
+T {@symname} -60 200 0 0 0.25 0.25 {}
 T {@name} -60 -30 0 0 0.25 0.25 {}
