@@ -17,7 +17,7 @@ STATE_BAND = 0.4
 # the overloaded loop's ring-down cycle is about 26 periods, and give the reset time to release first
 LIMIT = 44 * design.PERIOD
 TAIL = 16 * design.PERIOD
-NODES = ["v(vdd)", "v(xdut.x1p)", "v(xdut.x1n)", "v(xdut.x2p)", "v(xdut.x2n)", "v(xdut.xreset.rel)"]
+NODES = ["v(vdd)", "v(xdut.x1p)", "v(xdut.x1n)", "v(xdut.x2p)", "v(xdut.x2n)", "v(xdut.released)"]
 
 
 def ramp_run(context, code, ramp):
