@@ -44,6 +44,7 @@ xdut vdd 0 inp inn vrefp vrefn vcm ibias clk trim0 trim1 trim2 trim3 trim4 test_
 
 * the start-up reset's latch: released where the supply starts up, held where it ramps from zero
 .ic v(xdut.released)={vdd*supply_start}
+.save v(xdut.released)
 .meas tran reset_rel_t0_v find v(xdut.released) at=0
 
 * next logic input and its wire
