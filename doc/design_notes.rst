@@ -365,6 +365,92 @@ Start-up reset (DR-24, DR-25)
 Reset released twice at 85 C
    In the first cut the latch released for a few ns during a 20 ns ramp at tt, 85 C, then the supply-good node cleared it, and the states were held again until the real release: two releases (``signoff sim signoff/moret.toml startup --corner tt``, 2026-12-20, first cut of the cell before commit bc62c75). The supply-good node lagged the fast ramp, and the two long inverters behind the count and the timeout were still low, so the set input was high. 20 fF from vdd to the supply-good node and to both inverters' outputs, and from the set input to vss, hold the cell cleared through the ramp; the ``reset`` bench now releases once at every corner.
 
+Loop benches with the reset held
+   In ``signoff sim signoff/moret_front.toml loop1 --corner ss_cold`` of 2026-12-20 the reset's latch sat held in loop1's operating point (latch 3 uV, swn 1.71 V, swp 0 V at 85 C, code 0), although the fixture set it released by ``.nodeset``. The operating point fell back to source stepping, which ramps the supply and so clears the latch as a power-up does. The held state switches and ties loaded the OTA, and the row read 94.0 MHz, with 79.4 and 73.5 deg of differential and common-mode margin, against 111.9 MHz, 72.1 and 68.2 deg on the tree without the reset (commit 2116759). The off-switch bench ``reset_switches`` had the same weakness: at ss_cold, 85 C its released instance came up held and read 8.2 uA of tie leakage.
+
+   The latch now has a pin, ``rel``, which ``moret`` leaves as the inner net ``released`` (the cell has 117 devices with the band's resistors). The loop fixture and the off-switch bench pull it to vdd through 1 kohm, which outdrives the held latch on any solver path and carries no current once the latch is released. The loop benches print the latch's level (``reset_rel_v``) and void every figure (set to 0, as for an operating point more than 50 mV off) when it is below 0.9 vdd. With the resistor tied to ground instead, in a copy of the ss_cold, 85 C deck, the latch reads 0.6 uV and every figure 0.
+
+   Released, the reset costs the first OTA's loop 0.7 MHz at most at ss_cold (``signoff sim signoff/moret_front.toml loop1 --corner ss_cold`` and ``signoff sim signoff/moret.toml loop1 loop2 --corner ss_cold``, 2026-12-20, tree of commit 00a5807 beside commit 2116759, code 0; the two configurations read the same figures):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure (ss_cold, code 0)
+        - Without the reset
+        - With the reset, released
+      * - First OTA crossover, -40 C / 85 C
+        - 159.7 / 111.9 MHz
+        - 159.0 / 111.5 MHz
+      * - First OTA phase margin, -40 C / 85 C
+        - 72.1 / 72.4 deg
+        - 72.2 / 72.2 deg
+      * - First OTA common-mode margin, worst
+        - 68.2 deg
+        - 66.7 deg
+      * - Second OTA crossover, -40 C / 85 C
+        - 190.5 / 131.2 MHz
+        - 189.5 / 130.6 MHz
+      * - Second OTA phase margin, worst
+        - 66.2 deg
+        - 66.4 deg
+      * - Second OTA common-mode margin, worst
+        - 72.5 deg
+        - 71.0 deg
+
+   The common-mode margins lose up to 1.5 deg to the window comparators' gates on the common-mode senses. The switches were left at their size.
+
+Latch state missing from the whole-modulator records
+   The whole-modulator fixture measures the latch at t = 0 (``reset_rel_t0_v``), but the transient benches save only the nodes they list, so the measure found no vector and the run failed (``signoff sim signoff/moret.toml dc_transfer --corner tt --at vin_fs=0.5 --samples 0``, 2026-12-20, tree of commit 00a5807). The sine bench builds its deck the same way (``modulator.transient``, supply up, so the same preset) and would have failed alike. The fixture now saves the latch's node itself. The same command on the tree of commit de46cad reads ``reset_released_t0`` = 1 (``reset_rel_t0_v`` = 1.8 V), an error of +0.061 % FS and 3.979 mW, against +0.049 % FS and 3.965 mW on the tree without the reset (commit 2116759, whose missing model binary stops the run after the transient). The transient took 222.7 CPU-s against 167.6 CPU-s without the reset.
+
+Reset not released at ss_cold, -40 C, and late at ff_hot, 85 C
+   In ``signoff sim signoff/moret.toml startup --corner ss_cold,ff_hot`` of 2026-12-20 (first cut of the cell, commit e8dc161 merged) the reset never released at ss_cold, -40 C after the 20 ns ramp, and at ff_hot, 85 C it released 667 ns after the ramp and held the common modes out of their 25 mV band until 714.6 ns (locked row 687.5 ns). A rerun on the same cell with the common-mode senses saved showed the cause. Each window edge was an offset of n vt ln(9/7) from a pair near weak inversion, 8.7 to 9.5 mV at ss_cold, -40 C and 17.5 mV at ff_hot, 85 C (``reset_switches``). At ss_cold, -40 C the held common modes come down slowly after the fast ramp, from +40 mV at 230 ns to +9 mV at the end of the run, and the timeout of about 64 periods lies beyond it. The hold itself adds about 6 mV to the common-mode offset, positive at ss and negative at ff: at ss_cold, -40 C the senses read +13 mV held and +8 mV once released.
+
+   The edges now come from a resistor ratio. A tap of 2.5 % of vrefp - vcm above vcm and one of 1.7 % of vcm below it (res_high_po 250 um over 6.5 um and 500 um over 8.5 um, 2 uA each, switched off once released) feed the comparators' reference inputs, and each comparator's own offset current is cut from 1/8 to 1/32 of its tail, so the edges no longer follow vt and the process. The mirrors went from 2/2 to 4/4 for matching. The lower edge is the wider one, because every release dips both common modes (see below). In ``signoff sim signoff/moret.toml reset_switches --corner tt,ss_cold,ff_hot`` (2026-12-20, tree of commit 86e7667) the upper edge reads 16.7 to 19.4 mV and the lower one 18.3 to 21.1 mV (ss_cold, -40 C to ff_hot, 85 C). With mismatch (four seeds at each corner) they read 15.4 to 23.2 mV and 17.2 to 23.0 mV, against 25 mV. The ``reset`` bench is unchanged in every other figure: one release after each ramp, timeout 63.5 to 65.9 periods, 7.7 to 18.8 uW released, injection 0.02 to 0.55 mV.
+
+   The start-up bench on this cell (``signoff sim signoff/moret.toml startup --corner tt,ss_cold,ff_hot -j 2``, 2026-12-20, tree of commit 86e7667) releases exactly once everywhere, two or three periods after both senses enter the band, and the states never leave their band (``startup_states`` and ``startup_states_high_supply`` read 0 ns). Each point took 123 to 156 CPU-s.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Release after the ramp, 20 / 500 ns ramp
+        - Common modes within 25 mV, 20 / 500 ns ramp
+        - States' peak after release
+      * - tt, -40 C
+        - 252.1 / 256.1 ns
+        - 271.6 / 292.6 ns
+        - 0.27 V
+      * - tt, 85 C
+        - 421.2 / 375.6 ns
+        - 466.4 / 421.3 ns
+        - 0.24 V
+      * - tt, 1.89 V, -40 C
+        - 342.2 / 283.8 ns
+        - 371.6 / 323.2 ns
+        - 0.27 V
+      * - ss_cold, -40 C
+        - 662.3 / 210.8 ns
+        - 404.7 / 113.8 ns
+        - 0.27 V
+      * - ss_cold, 85 C
+        - 273.4 / 293.1 ns
+        - 157.9 / 158.7 ns
+        - 0.20 V
+      * - ss_cold, 1.89 V, -40 C
+        - 252.9 / 288.5 ns
+        - 173.4 / 219.6 ns
+        - 0.23 V
+      * - ff_hot, -40 C (also 1.89 V)
+        - 338.4 / 265.3 ns
+        - 381.0 / 310.0 ns
+        - 0.29 V
+      * - ff_hot, 85 C
+        - 573.2 / 468.2 ns
+        - 631.0 / 526.1 ns
+        - 0.21 V
+
+   Two releases stay late. At ss_cold, -40 C the held common modes reach the band only after about 615 ns, which costs nothing, since they are within 25 mV from 405 ns on. At ff_hot, 85 C the held common modes sit 10 to 20 mV below vcm and enter the band at about 525 ns. Every release is followed by a dip of both output common modes of 17 to 24 mV, reached about 25 ns after the release and recovered after 60 to 80 ns. Starting from -15 mV it leaves the 25 mV band, so the locked row reads 631.0 ns there, 56.5 ns inside its limit and 197 ns later than the worst figure without the reset (434 ns). With the lower edge at 18.5 mV, as the upper one, the same corner read 669.2 ns (tree of commit 00a5807). The dip is not charge injection. Copies of the ff_hot, 85 C deck with the p state switches as wide as the n ones (20/0.5), with the switch drive slowed to about 60 ns, with the p state switches or the p ties kept on, and with the p ties' gates ramped over several hundred ns all show the same dip. It begins once the n ties and either the p state switches or the p ties are off, and the virtual grounds' common mode then settles about 4 mV above vcm, against vcm while tied. The dip is left as it is in this cut.
+
 Plan targets not met
 --------------------
 
@@ -399,3 +485,5 @@ Start-up of the states (project row, DR-16)
    The row stays in ``signoff/pending`` with the figures of the CI run above (see Start-up overload). It is not out of reach: the third attempt shows the mend, which comes in a later step.
 
    4. The start-up reset built in transistors (``moret_reset``, see Start-up reset), with the states' band of DR-30. At tt, -40 C it released 240.5 ns (20 ns ramp) and 291.8 ns (500 ns ramp) after the supply settled, the common modes were within 25 mV after 271.6 and 323.8 ns, and the states never left the band (states figure 0 ns, peaks 0.27 and 0.26 V after release; ``signoff sim signoff/moret.toml startup --corner tt -j 2``, 2026-12-20, on the first cut of the cell before commit bc62c75, figures read from its waveforms after a slip in the bench's column indexing). At tt, 85 C the same run released twice, which is mended above (Reset released twice at 85 C). With that mend, ``signoff sim signoff/moret.toml startup --corner tt -j 2`` of 2026-12-20 on commit e8dc161 meets all three rows at tt: the states never leave the band (0 ns at -40 C, 85 C and at 1.89 V, -40 C, peaks after release 0.09 to 0.28 V), the reset releases once after each ramp, 282.9 to 452.4 ns after the supply settles, and the common modes settle within 332.7 to 495.4 ns (worst at 85 C, 20 ns ramp). Each run took 129 to 145 CPU-s for both ramps and the block runs. ss_cold, ff_hot and the crossed corners were not run on this cell yet.
+
+   5. The reset's second cut, with its window edges taken from a resistor ratio (see Reset not released at ss_cold, -40 C, and late at ff_hot, 85 C). ``signoff sim signoff/moret.toml startup --corner tt,ss_cold,ff_hot -j 2`` of 2026-12-20 on the tree of commit 86e7667 reads 0 ns for the states at every corner, both temperature ends and at 1.89 V, -40 C, with peaks after release of 0.20 to 0.29 V, so the row is met there. The first cut had met it at tt only and had not released at ss_cold, -40 C.
