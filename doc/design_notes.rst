@@ -451,7 +451,7 @@ Reset not released at ss_cold, -40 C, and late at ff_hot, 85 C
 
    Two releases stay late. At ss_cold, -40 C the held common modes reach the band only after about 615 ns, which costs nothing, since they are within 25 mV from 405 ns on. At ff_hot, 85 C the held common modes sit 10 to 20 mV below vcm and enter the band at about 525 ns. Every release is followed by a dip of both output common modes of 17 to 24 mV, reached about 25 ns after the release and recovered after 60 to 80 ns. Starting from -15 mV it leaves the 25 mV band, so the locked row reads 631.0 ns there, 56.5 ns inside its limit and 197 ns later than the worst figure without the reset (434 ns). With the lower edge at 18.5 mV, as the upper one, the same corner read 669.2 ns (tree of commit 00a5807). The dip is not charge injection. Copies of the ff_hot, 85 C deck with the p state switches as wide as the n ones (20/0.5), with the switch drive slowed to about 60 ns, with the p state switches or the p ties kept on, and with the p ties' gates ramped over several hundred ns all show the same dip. It begins once the n ties and either the p state switches or the p ties are off, and the virtual grounds' common mode then settles about 4 mV above vcm, against vcm while tied. The dip is left as it is in this cut.
 
-   At the crossed corners (``python3 -m moret.crossed --bench startup --jobs 2 --out build/crossed_startup``, 2026-12-20, tree of commit 5c74a69, both temperature ends and 1.89 V, -40 C at each) every run releases once and every row is met. The common modes settle within 414.9 ns at ss_high_supply, 490.2 ns at ff_low_supply, 522.6 ns at sf, 490.8 ns at fs, 616.7 ns at ff_passives_high and 420.3 ns at ss_passives_low, and the releases fall between 191.6 and 640.1 ns after the ramp. The states read 0 ns everywhere but at fs, -40 C after the 500 ns ramp (118.5 ns). There the held outputs come back from the common-mode collapse at about 1 V, where the n state switch has little gate drive and the slow p one is weak, so the held state reaches 0.45 V for about 20 ns before the release at 281.3 ns. The row is met, and a wider p switch is the mend if it is needed.
+   At the crossed corners (``python3 -m moret.crossed --bench startup --jobs 2 --out build/crossed_startup``, 2026-12-20, tree of commit 86e7667, both temperature ends and 1.89 V, -40 C at each) every run releases once and every row is met. The common modes settle within 414.9 ns at ss_high_supply, 490.2 ns at ff_low_supply, 522.6 ns at sf, 490.8 ns at fs, 616.7 ns at ff_passives_high and 420.3 ns at ss_passives_low, and the releases fall between 191.6 and 640.1 ns after the ramp. The states read 0 ns everywhere but at fs, -40 C after the 500 ns ramp (118.5 ns). There the held outputs come back from the common-mode collapse at about 1 V, where the n state switch has little gate drive and the slow p one is weak, so the held state reaches 0.45 V for about 20 ns before the release at 281.3 ns. The row is met, and a wider p switch is the mend if it is needed.
 
 Plan targets not met
 --------------------
