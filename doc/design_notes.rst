@@ -366,11 +366,11 @@ Reset released twice at 85 C
    In the first cut the latch released for a few ns during a 20 ns ramp at tt, 85 C, then the supply-good node cleared it, and the states were held again until the real release: two releases (``signoff sim signoff/moret.toml startup --corner tt``, 2026-12-20, first cut of the cell before commit bc62c75). The supply-good node lagged the fast ramp, and the two long inverters behind the count and the timeout were still low, so the set input was high. 20 fF from vdd to the supply-good node and to both inverters' outputs, and from the set input to vss, hold the cell cleared through the ramp; the ``reset`` bench now releases once at every corner.
 
 Loop benches with the reset held
-   In ``signoff sim signoff/moret_front.toml loop1 --corner ss_cold`` of 2026-12-20 the reset's latch sat held in loop1's operating point (latch 3 uV, swn 1.71 V, swp 0 V at 85 C, code 0), although the fixture set it released by ``.nodeset``. The operating point fell back to source stepping, which ramps the supply and so clears the latch as a power-up does. The held state switches and ties loaded the OTA, and the row read 94.0 MHz, with 79.4 and 73.5 deg of differential and common-mode margin, against 111.9 MHz, 72.1 and 68.2 deg on the tree without the reset (commit 2116759). The off-switch bench ``reset_switches`` had the same weakness: at ss_cold, 85 C its released instance came up held and read 8.2 uA of tie leakage.
+   In ``signoff sim signoff/moret_front.toml loop1 --corner ss_cold`` of 2026-12-20 the reset's latch sat held in loop1's operating point (latch 3 uV, swn 1.71 V, swp 0 V at 85 C, code 0), although the fixture set it released by ``.nodeset``. The operating point fell back to source stepping, which ramps the supply and so clears the latch as a power-up does. The held state switches and ties loaded the OTA, and the row read 94.0 MHz, with 79.4 and 73.5 deg of differential and common-mode margin, against 111.9 MHz, 72.1 and 68.2 deg on the tree without the reset (commit 2116759). The off-switch bench ``reset_switches`` had the same weakness: at ss_cold, 85 C its released instance came up held and read 8.2 uA of tie leakage (``signoff sim signoff/moret.toml reset_switches --corner ss_cold``, 2026-12-20, on an intermediate cut of the cell).
 
    The latch now has a pin, ``rel``, which ``moret`` leaves as the inner net ``released`` (the cell has 117 devices with the band's resistors). The loop fixture and the off-switch bench pull it to vdd through 1 kohm, which outdrives the held latch on any solver path and carries no current once the latch is released. The loop benches print the latch's level (``reset_rel_v``) and void every figure (set to 0, as for an operating point more than 50 mV off) when it is below 0.9 vdd. With the resistor tied to ground instead, in a copy of the ss_cold, 85 C deck, the latch reads 0.6 uV and every figure 0.
 
-   Released, the reset costs the first OTA's loop 0.7 MHz at most at ss_cold (``signoff sim signoff/moret_front.toml loop1 --corner ss_cold`` and ``signoff sim signoff/moret.toml loop1 loop2 --corner ss_cold``, 2026-12-20, tree of commit 00a5807 beside commit 2116759, code 0; the two configurations read the same figures):
+   Released, the reset costs the first OTA's loop 0.7 MHz at most at ss_cold (``signoff sim signoff/moret_front.toml loop1 --corner ss_cold`` and ``signoff sim signoff/moret.toml loop1 loop2 --corner ss_cold``, 2026-12-20, tree of commit 00a5807 beside commit 2116759, code 0; the two configurations read the same figures, and so does the tree of commit 86e7667):
 
    .. list-table::
       :header-rows: 1
@@ -449,7 +449,7 @@ Reset not released at ss_cold, -40 C, and late at ff_hot, 85 C
         - 631.0 / 526.1 ns
         - 0.21 V
 
-   Two releases stay late. At ss_cold, -40 C the held common modes reach the band only after about 615 ns, which costs nothing, since they are within 25 mV from 405 ns on. At ff_hot, 85 C the held common modes sit 10 to 20 mV below vcm and enter the band at about 525 ns. Every release is followed by a dip of both output common modes of 17 to 24 mV, reached about 25 ns after the release and recovered after 60 to 80 ns. Starting from -15 mV it leaves the 25 mV band, so the locked row reads 631.0 ns there, 56.5 ns inside its limit and 197 ns later than the worst figure without the reset (434 ns). With the lower edge at 18.5 mV, as the upper one, the same corner read 669.2 ns (tree of commit 00a5807). The dip is not charge injection. Copies of the ff_hot, 85 C deck with the p state switches as wide as the n ones (20/0.5), with the switch drive slowed to about 60 ns, with the p state switches or the p ties kept on, and with the p ties' gates ramped over several hundred ns all show the same dip. It begins once the n ties and either the p state switches or the p ties are off, and the virtual grounds' common mode then settles about 4 mV above vcm, against vcm while tied. The dip is left as it is in this cut.
+   Two releases stay late. At ss_cold, -40 C the held common modes reach the band only after about 615 ns, which costs nothing, since they are within 25 mV from 405 ns on. At ff_hot, 85 C the held common modes sit 10 to 20 mV below vcm and enter the band at about 525 ns. Every release is followed by a dip of both output common modes of 17 to 24 mV, reached about 25 ns after the release and recovered after 60 to 80 ns. Starting 10 to 20 mV below vcm it leaves the 25 mV band, so the locked row reads 631.0 ns there, 56.5 ns inside its limit and 197 ns later than the worst figure without the reset (434 ns). With the lower edge at 18.5 mV, as the upper one, the same corner read 669.2 ns (tree of commit 00a5807). The dip is not charge injection. Copies of the ff_hot, 85 C deck with the p state switches as wide as the n ones (20/0.5), with the switch drive slowed to about 60 ns, with the p state switches or the p ties kept on, and with the p ties' gates ramped over several hundred ns all show the same dip. It begins once the n ties and either the p state switches or the p ties are off, and the virtual grounds' common mode then settles about 4 mV above vcm, against vcm while tied. The dip is left as it is in this cut.
 
    At the crossed corners (``python3 -m moret.crossed --bench startup --jobs 2 --out build/crossed_startup``, 2026-12-20, tree of commit 86e7667, both temperature ends and 1.89 V, -40 C at each) every run releases once and every row is met. The common modes settle within 414.9 ns at ss_high_supply, 490.2 ns at ff_low_supply, 522.6 ns at sf, 490.8 ns at fs, 616.7 ns at ff_passives_high and 420.3 ns at ss_passives_low, and the releases fall between 191.6 and 640.1 ns after the ramp. The states read 0 ns everywhere but at fs, -40 C after the 500 ns ramp (118.5 ns). There the held outputs come back from the common-mode collapse at about 1 V, where the n state switch has little gate drive and the slow p one is weak, so the held state reaches 0.45 V for about 20 ns before the release at 281.3 ns. The row is met, and a wider p switch is the mend if it is needed.
 
