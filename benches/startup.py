@@ -64,7 +64,7 @@ def figures(context, ramp, time, table):
 
 
 context = ngspice.Context(os.environ["SIGNOFF_DIR"])
-code = blocks.nearest_code(blocks.integrator_sweep(context))
+code, _ = blocks.nearest_code_search(context)
 print(f"code = {code}")
 print(f"state_band_v = {STATE_BAND}")
 runs = [(ramp, *ramp_run(context, code, ramp)) for ramp in RAMPS]
