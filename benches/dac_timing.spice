@@ -43,7 +43,7 @@ xclock vdd 0 clk clkr clks moret_clock
 xquant vdd 0 cmpp cmpn clks clkr q qb r rb dout moret_quantizer
 xfront vdd 0 inp inn vrefp vrefn vcm ib1 t0 t1 t2 t3 t4 r rb q qb x1p x1n mainp mainn dirp dirn
 + vg1p vg1n vg1p vg1n cms1 cms1 moret_front
-xsum vdd 0 vcm vcm dirn dirp vcm vcm 0 vcm sump sumn moret_summer
+xsum vdd 0 vcm vcm dirn dirp vcm vcm 0 vcm vrefp sump sumn moret_summer
 xreturn1 vcm x1p x1n vg1p vg1n integrator_fixture
 
 * R_d2 of the second integrator, as moret_int2 draws it

@@ -33,7 +33,7 @@ rinn inn_source inn 50
 xfront vdd 0 inp inn vrefp vrefn vcm ib1 t0 t1 t2 t3 t4 dm dmb dm dmb x1p x1n mainp mainn dirp dirn
 + vg1p vg1n g1p g1n cms1 cmi1 moret_front
 xint2 vdd 0 x1p x1n mainp mainn vcm ib2 t0 t1 t2 t3 t4 x2p x2n vg2p vg2n g2p g2n cms2 cmi2 moret_int2
-xsum vdd 0 x2p x2n dirn dirp vcm vcm 0 vcm sump sumn moret_summer
+xsum vdd 0 x2p x2n dirn dirp vcm vcm 0 vcm vrefp sump sumn moret_summer
 xclock vdd 0 clk clkr clks moret_clock
 xquant vdd 0 sump sumn clks clkr q qb r rb dout moret_quantizer
 cdout dout 0 50f

@@ -5,6 +5,10 @@ vvdd vdd 0 {vdd}
 vvss vss 0 0
 rhigh vdd enhigh 1k
 rlow vss enlow 1k
+vrefp_src refp_src 0 1.4
+rrefp refp_src refp 10
+vclk clk_src 0 0
+rclk clk_src clk 50
 
 * test path enabled
 vx2p_on sx2p_on 0 dc 0.9 ac 0.5
@@ -21,7 +25,7 @@ rtp_on stp_on tp_on 50
 rtn_on stn_on tn_on 50
 vcm_on scm_on 0 dc 0.9 ac 0
 rcm_on scm_on cm_on 10
-xon vdd vss x2p_on x2n_on dp_on dn_on tp_on tn_on enhigh cm_on sump_on sumn_on moret_summer
+xon vdd vss x2p_on x2n_on dp_on dn_on tp_on tn_on enhigh cm_on refp sump_on sumn_on moret_summer
 
 * test path tied to vcm
 vx2p_off sx2p_off 0 dc 0.9 ac 0.5
@@ -38,13 +42,34 @@ rtp_off stp_off tp_off 50
 rtn_off stn_off tn_off 50
 vcm_off scm_off 0 dc 0.9 ac 0
 rcm_off scm_off cm_off 10
-xoff vdd vss x2p_off x2n_off dp_off dn_off tp_off tn_off enlow cm_off sump_off sumn_off moret_summer
+xoff vdd vss x2p_off x2n_off dp_off dn_off tp_off tn_off enlow cm_off refp sump_off sumn_off moret_summer
 
-* comparator input stand-in, about 20 fF per side
-xlpon sump_on vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=1
-xlnon sumn_on vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=1
-xlpoff sump_off vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=1
-xlnoff sumn_off vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=1
+* the comparator itself and the summing-node wires of moret, with the strongarm held in reset as it is
+* through the half period before each sample, so tau_ns is the lag that the main dac's step meets
+xqon vdd vss sump_on sumn_on clk clk qon qbon ron rbon doon moret_quantizer
+xqoff vdd vss sump_off sumn_off clk clk qoff qboff roff rboff dooff moret_quantizer
+cwpon sump_on vss 10f
+cwnon sumn_on vss 10f
+cwpoff sump_off vss 10f
+cwnoff sumn_off vss 10f
+
+* vdd down while vcm, the test pins and vrefp are driven
+vdead vdd_dead 0 0
+vx2_dead sx2_dead 0 0.9
+rx2p_dead sx2_dead x2p_dead 50
+rx2n_dead sx2_dead x2n_dead 50
+vd_dead sd_dead 0 0.9
+rdp_dead sd_dead dp_dead 100
+rdn_dead sd_dead dn_dead 100
+vtp_dead stp_dead 0 1.4
+vtn_dead stn_dead 0 0.4
+rtp_dead stp_dead tp_dead 50
+rtn_dead stn_dead tn_dead 50
+vcm_dead scm_dead 0 0.9
+rcm_dead scm_dead cm_dead 10
+vrefp_dead srefp_dead 0 1.4
+rrefp_dead srefp_dead refp_dead 10
+xdead vdd_dead vss x2p_dead x2n_dead dp_dead dn_dead tp_dead tn_dead vss cm_dead refp_dead sump_dead sumn_dead moret_summer
 
 .control
 set num_threads=1
@@ -175,6 +200,9 @@ echo "w_x2 = $&w_x2"
 echo "w_dir = $&w_dir"
 echo "w_test = $&w_test"
 echo "w_sum = $&w_sum"
+set wx2 = "$&w_x2"
+set wdir = "$&w_dir"
+set wtest = "$&w_test"
 let det_off = $a1off*$b2off - $a2off*$b1off
 let w_x2_off = ($s1off*$b2off - $s2off*$b1off)/det_off
 let w_dir_off = ($a1off*$s2off - $a2off*$s1off)/det_off
@@ -192,5 +220,47 @@ let w_vcm_off = real((v(sump_off) - $wx2off*v(x2p_off) - $wdiroff*v(dp_off))/v(c
 let w_sum_off = $wx2off + $wdiroff + w_vcm_off
 echo "w_vcm_off = $&w_vcm_off"
 echo "w_sum_off = $&w_sum_off"
+
+* the tone at both peaks of its swing, against the small-signal weight
+alter vtp_on dc=0.4
+alter vtn_on dc=1.4
+op
+let sum_low = v(sump_on) - v(sumn_on)
+let x2_low = v(x2p_on) - v(x2n_on)
+let dir_low = v(dp_on) - v(dn_on)
+let test_low = v(tp_on) - v(tn_on)
+set sum_low = "$&sum_low"
+set x2_low = "$&x2_low"
+set dir_low = "$&dir_low"
+set test_low = "$&test_low"
+alter vtp_on dc=1.4
+alter vtn_on dc=0.4
+op
+let swing = v(tp_on) - v(tn_on) - $test_low
+let tone_gain = (v(sump_on) - v(sumn_on) - $sum_low - $wx2*(v(x2p_on) - v(x2n_on) - $x2_low) - $wdir*(v(dp_on) - v(dn_on) - $dir_low))/swing
+let tone_gain_ratio = tone_gain/$wtest
+let tone_gain_error_pct = 100*(tone_gain_ratio - 1)
+echo "tone_swing_v = $&swing"
+echo "tone_gain_ratio = $&tone_gain_ratio"
+echo "tone_gain_error_pct = $&tone_gain_error_pct"
+
+* pin currents with vdd down, each into the cell, and what leaves by the vdd pin
+let dead_vdd_ua = 1e6*i(vdead)
+let dead_vcm_ua = -1e6*i(vcm_dead)
+let dead_vrefp_ua = -1e6*i(vrefp_dead)
+let dead_testp_ua = -1e6*i(vtp_dead)
+let dead_testn_ua = -1e6*i(vtn_dead)
+let dead_x2_ua = -1e6*i(vx2_dead)
+let dead_dir_ua = -1e6*i(vd_dead)
+echo "dead_vdd_ua = $&dead_vdd_ua"
+echo "dead_vcm_ua = $&dead_vcm_ua"
+echo "dead_vrefp_ua = $&dead_vrefp_ua"
+echo "dead_testp_ua = $&dead_testp_ua"
+echo "dead_testn_ua = $&dead_testn_ua"
+echo "dead_x2_ua = $&dead_x2_ua"
+echo "dead_dir_ua = $&dead_dir_ua"
+compose dead_all values $&dead_vdd_ua $&dead_vcm_ua $&dead_vrefp_ua $&dead_testp_ua $&dead_testn_ua $&dead_x2_ua $&dead_dir_ua
+let dead_pin_max_ua = vecmax(abs(dead_all))
+echo "dead_pin_max_ua = $&dead_pin_max_ua"
 .endc
 .end

@@ -28,7 +28,7 @@ vinn inn 0 dc 0.9 ac 0.5 180
 xfront vdd 0 inp inn vrefp vrefn vcm ib1 t0 t1 t2 t3 t4 dm dmb dm dmb x1p x1n mainp mainn dirp dirn
 + vg1p vg1n vg1p vg1n cms1 cms1 moret_front
 xint2 vdd 0 x1p x1n mainp mainn vcm ib2 t0 t1 t2 t3 t4 x2p x2n vg2p vg2n vg2p vg2n cms2 cms2 moret_int2
-xsum vdd 0 x2p x2n dirn dirp vcm vcm 0 vcm sump sumn moret_summer
+xsum vdd 0 x2p x2n dirn dirp vcm vcm 0 vcm vrefp sump sumn moret_summer
 xreturn1 vcm x1p x1n vg1p vg1n integrator_fixture
 xreturn2 vcm x2p x2n vg2p vg2n integrator_fixture
 * the operating point needs over 1000 iterations without this

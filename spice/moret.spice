@@ -15,7 +15,7 @@ xint2 vdd vss x1p x1n mainp mainn vcm ib2 trim0 trim1 trim2 trim3 trim4 x2p x2n
 + vg2p vg2n vg2p vg2n cms2 cms2 moret_int2
 
 * the direct path is crossed: it enters with a negative sign
-xsum vdd vss x2p x2n dirn dirp testp testn test_en vcm sump sumn moret_summer
+xsum vdd vss x2p x2n dirn dirp testp testn test_en vcm vrefp sump sumn moret_summer
 
 xquant vdd vss sump sumn clks clkr q qb r rb dout moret_quantizer
 xclock vdd vss clk clkr clks moret_clock

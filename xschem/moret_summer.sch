@@ -14,17 +14,19 @@ C {devices/ipin.sym} -700 -60 0 0 {name=p7 lab=testp}
 C {devices/ipin.sym} -700 -20 0 0 {name=p8 lab=testn}
 C {devices/ipin.sym} -700 20 0 0 {name=p9 lab=test_en}
 C {devices/ipin.sym} -700 60 0 0 {name=p10 lab=vcm}
-C {devices/opin.sym} -700 100 0 0 {name=p11 lab=sump}
-C {devices/opin.sym} -700 140 0 0 {name=p12 lab=sumn}
+C {devices/ipin.sym} -700 100 0 0 {name=p13 lab=vrefp}
+C {devices/opin.sym} -700 140 0 0 {name=p11 lab=sump}
+C {devices/opin.sym} -700 180 0 0 {name=p12 lab=sumn}
 T {static enable, minimum inverter} -500 -420 0 0 0.25 0.25 {}
+T {on vrefp, so enb holds the test gates off while vdd is down and the test pins are driven} -500 -395 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} -400 -300 0 0 {name=MPE L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} -380 -270 0 1 {name=l13 sig_type=std_logic lab=enb}
-C {devices/lab_pin.sym} -380 -330 0 1 {name=l14 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -380 -330 0 1 {name=l14 sig_type=std_logic lab=vrefp}
 C {devices/lab_pin.sym} -420 -300 0 0 {name=l15 sig_type=std_logic lab=test_en}
-C {devices/lab_pin.sym} -380 -300 0 1 {name=l16 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -380 -300 0 1 {name=l16 sig_type=std_logic lab=vrefp}
 C {sky130_fd_pr/nfet_01v8.sym} -400 -180 0 0 {name=MNE L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -35,6 +37,7 @@ C {devices/lab_pin.sym} -420 -180 0 0 {name=l19 sig_type=std_logic lab=test_en}
 C {devices/lab_pin.sym} -380 -180 0 1 {name=l20 sig_type=std_logic lab=vss}
 T {lvt gates because standard ones barely conduct at 0.9 v at ss -40 c} -160 -170 0 0 0.25 0.25 {}
 T {n 20/0.15 and p 30/0.35 give 411 ohm at worst, 0.26 % of r_t} -160 -145 0 0 0.25 0.25 {}
+T {p wells at vrefp: sources sit on vcm and the test pins, which stay driven while vdd is down} -160 -120 0 0 0.25 0.25 {}
 T {r_a 10 kohm, r_b 72 kohm in 4 segments, r_t 144 kohm in 8 segments} 500 -170 0 0 0.25 0.25 {}
 T {0.69 um wide and in 18 kohm segments to keep the summing node under 0.5 ns} 500 -145 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 0 0 0 {name=MNTp L=0.15 W=20 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X
@@ -52,7 +55,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 70 30 0 1 {name=l25 sig_type=std_logic lab=tp}
 C {devices/lab_pin.sym} 70 -30 0 1 {name=l26 sig_type=std_logic lab=testp}
 C {devices/lab_pin.sym} 30 0 0 0 {name=l27 sig_type=std_logic lab=enb}
-C {devices/lab_pin.sym} 70 0 0 1 {name=l28 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 70 0 0 1 {name=l28 sig_type=std_logic lab=vrefp}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 0 0 0 {name=MNCp L=0.15 W=20 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -68,7 +71,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 370 30 0 1 {name=l33 sig_type=std_logic lab=tp}
 C {devices/lab_pin.sym} 370 -30 0 1 {name=l34 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 330 0 0 0 {name=l35 sig_type=std_logic lab=test_en}
-C {devices/lab_pin.sym} 370 0 0 1 {name=l36 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 370 0 0 1 {name=l36 sig_type=std_logic lab=vrefp}
 C {sky130_fd_pr/res_high_po.sym} 550 0 0 0 {name=RAp W=0.69 L=20.12 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 550 -30 0 0 {name=l37 sig_type=std_logic lab=x2p}
 C {devices/lab_pin.sym} 550 30 0 0 {name=l38 sig_type=std_logic lab=sump}
@@ -136,7 +139,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 70 530 0 1 {name=l80 sig_type=std_logic lab=tn}
 C {devices/lab_pin.sym} 70 470 0 1 {name=l81 sig_type=std_logic lab=testn}
 C {devices/lab_pin.sym} 30 500 0 0 {name=l82 sig_type=std_logic lab=enb}
-C {devices/lab_pin.sym} 70 500 0 1 {name=l83 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 70 500 0 1 {name=l83 sig_type=std_logic lab=vrefp}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 500 0 0 {name=MNCn L=0.15 W=20 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -152,7 +155,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 370 530 0 1 {name=l88 sig_type=std_logic lab=tn}
 C {devices/lab_pin.sym} 370 470 0 1 {name=l89 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 330 500 0 0 {name=l90 sig_type=std_logic lab=test_en}
-C {devices/lab_pin.sym} 370 500 0 1 {name=l91 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 370 500 0 1 {name=l91 sig_type=std_logic lab=vrefp}
 C {sky130_fd_pr/res_high_po.sym} 550 500 0 0 {name=RAn W=0.69 L=20.12 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 550 470 0 0 {name=l92 sig_type=std_logic lab=x2n}
 C {devices/lab_pin.sym} 550 530 0 0 {name=l93 sig_type=std_logic lab=sumn}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -10 80 -10 {}
-L 4 -80 210 80 210 {}
-L 4 -80 -10 -80 210 {}
-L 4 80 -10 80 210 {}
+L 4 -80 230 80 230 {}
+L 4 -80 -10 -80 230 {}
+L 4 80 -10 80 230 {}
 B 5 -102.5 7.5 -97.5 12.5 {name=vdd dir=inout}
 L 7 -100 10 -80 10 {}
 T {vdd} -75 4 0 0 0.2 0.2 {}
@@ -41,11 +41,14 @@ T {test_en} -75 164 0 0 0.2 0.2 {}
 B 5 -102.5 187.5 -97.5 192.5 {name=vcm dir=in}
 L 7 -100 190 -80 190 {}
 T {vcm} -75 184 0 0 0.2 0.2 {}
+B 5 -102.5 207.5 -97.5 212.5 {name=vrefp dir=in}
+L 7 -100 210 -80 210 {}
+T {vrefp} -75 204 0 0 0.2 0.2 {}
 B 5 97.5 7.5 102.5 12.5 {name=sump dir=out}
 L 7 100 10 80 10 {}
 T {sump} 75 4 0 1 0.2 0.2 {}
 B 5 97.5 27.5 102.5 32.5 {name=sumn dir=out}
 L 7 100 30 80 30 {}
 T {sumn} 75 24 0 1 0.2 0.2 {}
-T {@symname} -60 220 0 0 0.25 0.25 {}
+T {@symname} -60 240 0 0 0.25 0.25 {}
 T {@name} -60 -30 0 0 0.25 0.25 {}
