@@ -71,7 +71,7 @@ cr r 0 15f
 crb rb 0 15f
 
 .control
-save clk clks r rb q qb mainp mainn dirp dirn vrefp vrefn
+save clk clks r rb q qb mainp mainn dirp dirn vrefp vrefn dout
 tran 5p 140n 0 10p
 
 let main = v(mainp) - v(mainn)
@@ -85,6 +85,8 @@ let dirsign = vector(edges)
 let cq = vector(edges)
 let dclks = vector(edges)
 let ddirect = vector(edges)
+let ddout = vector(edges)
+let doutsign = vector(edges)
 let level = vector(4)
 let dlevel = vector(4)
 let droop_p = 0
@@ -115,6 +117,11 @@ while k lt edges
   meas tran tdirect when direct=0 cross=1 from=$&ts to=$&tend
   let ddirect[k] = tdirect - ts
   let dirsign[k] = vend gt vstart
+
+  meas tran tdout when v(dout)=half cross=1 from=$&tc to=$&tend
+  meas tran vdout find v(dout) at=$&tend
+  let ddout[k] = tdout - tc
+  let doutsign[k] = vdout gt half
 
   meas tran glitch_p max vrefp_dev from=$&tc to=$&tend
   meas tran glitch_n max vrefn_dev from=$&tc to=$&tend
@@ -157,12 +164,21 @@ end
 
 let rise_delay = 0
 let fall_delay = 0
+let dout_rise = 0
+let dout_fall = 0
+let dout_rises = 0
 let k = 0
 while k lt edges
   if dirsign[k] gt 0.5
     let rise_delay = rise_delay + delay[k] / (edges / 2)
   else
     let fall_delay = fall_delay + delay[k] / (edges / 2)
+  end
+  if doutsign[k] gt 0.5
+    let dout_rise = dout_rise + ddout[k] / (edges / 2)
+    let dout_rises = dout_rises + 1
+  else
+    let dout_fall = dout_fall + ddout[k] / (edges / 2)
   end
   let k = k + 1
 end
@@ -189,11 +205,15 @@ let direct_p_low = dlevel[1]
 let direct_n_high = dlevel[2]
 let direct_n_low = dlevel[3]
 let direct_delay_ns = 1e9 * mean(ddirect)
+let clk_dout_rise_ns = 1e9 * dout_rise
+let clk_dout_fall_ns = 1e9 * dout_fall
+let dout_rise_edges = dout_rises
 let droop_p_mv = droop_p
 let droop_n_mv = droop_n
 let ref_glitch_mv = ref_glitch
 print settle_ns t_cq_ns t_dac_ns d_ns edge_mismatch_ps toggles
 print main_p_high main_p_low main_n_high main_n_low droop_p_mv droop_n_mv ref_glitch_mv
 print direct_p_high direct_p_low direct_n_high direct_n_low direct_delay_ns
+print clk_dout_rise_ns clk_dout_fall_ns dout_rise_edges
 
 .endc

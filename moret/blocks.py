@@ -116,3 +116,11 @@ def loop_excess_ns(first, second):
     through integrator 2 alone (weight k3, delay second).
     """
     return ((first + second) + design.K3 * second) / (1 + design.K3)
+
+
+def loop_delay_error_ns(d_ns, t_cq_ns, t_dac_ns, excess_ns, lag_ns):
+    """The StrongARM's clock delay less every lag that the main dac's step meets before the comparator samples it."""
+    parts = (d_ns, t_cq_ns, t_dac_ns, excess_ns, lag_ns)
+    if not all(np.isfinite(parts)) or min(parts) <= 0:
+        raise ngspice.SimulationError(f"the loop-delay parts {parts} are not all positive numbers")
+    return d_ns - t_cq_ns - t_dac_ns - excess_ns - lag_ns

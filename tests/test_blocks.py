@@ -87,6 +87,19 @@ def test_loop_excess_weights_the_second_integrator_more():
     assert blocks.loop_excess_ns(1.0, 1.0) == pytest.approx(2 * 1.0 / 3.5 + 2.5 / 3.5)
 
 
+def test_loop_delay_error_takes_every_lag_off_the_clock_delay():
+    assert blocks.loop_delay_error_ns(2.5, 0.3, 0.2, 1.4, 0.3) == pytest.approx(0.3)
+    assert blocks.loop_delay_error_ns(2.0, 0.3, 0.2, 1.4, 0.6) == pytest.approx(-0.5)
+    assert blocks.loop_delay_error_ns(2.5, 0.3, 0.2, 1.4, 0.6) < blocks.loop_delay_error_ns(2.5, 0.3, 0.2, 1.4, 0.3)
+
+
+def test_loop_delay_error_refuses_a_missing_or_garbled_part():
+    for parts in ((2.5, 0.3, 0.2, 1.4, float("nan")), (2.5, 0.3, 0.2, 1.4, 0.0), (2.5, -0.3, 0.2, 1.4, 0.3),
+                  (float("inf"), 0.3, 0.2, 1.4, 0.3)):
+        with pytest.raises(ngspice.SimulationError):
+            blocks.loop_delay_error_ns(*parts)
+
+
 def test_excess_delays_read_the_sweep_at_ten_megahertz(tmp_path):
     frequency = np.logspace(5, 8, 121)
     table = np.column_stack([frequency, 1e6 / frequency, 4e6 / frequency, -90 - 3.6e-7 * frequency, -90 - 7.2e-7 * frequency])
