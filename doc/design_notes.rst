@@ -81,6 +81,12 @@ Bank range at the slow corner
 Integrators 5 % apart
    One code serves both integrators (DR-12), but at tt the extracted first integrator read -7.4 % of its design unity-gain frequency at the nominal code and the schematic second -2.6 %. The procedure centres their product, so one integrator was left 4.2 % off at one mismatch seed (``signoff sim signoff/moret.toml trim --corner tt``, tree of commit 5909882: -0.72 and +4.16 % at code 11). The extraction puts 129 to 138 fF from each virtual ground to the far output of the first integrator, most of it the MIM count of the entry above, and about 37 fF from each switch node of bit 4 and 15 fF from those of bit 3 to the outputs, which add across C1 when the bit is on. That is about 6 % of C1 at the nominal code. The second integrator's schematic carried none of it. Its estimated wire loads now carry 180 fF across C2 on each side, as the drawn twin shows, until it is drawn. At tt the two integrators then read -7.7 and -8.1 % before trim and +1.8 and +0.3 % after, at all four seeds within 0.3 % (tree of commit 188858f).
 
+Summer wells at vdd (DR-21)
+   The vcm ties and test gates are lvt pfets with their sources on vcm and the test pins. With their n-wells at vdd, a supply at 0 V while vcm and the test pins are driven forward-biases the wells: vcm sourced 356 uA and the test pins 311 uA into vdd at tt, which back-powers the macro and can trigger latch-up. The wells of the four pfets now go to a new vrefp pin of moret_summer. The enable inverter is supplied from vrefp as well, so enb holds the test gates off while vdd is down; on vdd it would fall to 0 V and join the test pins to vcm through both gates. Its high level of 1.4 V leaves the vcm tie's nfet little overdrive, and the tie reads 725 ohm at ss_cold, -40 C (0.46 % of R_t) against 411 ohm before. That moves the weights with the test path off by at most 0.015 %. The summer bench now runs a copy with vdd at 0 V, vcm at 0.9 V, testp at 1.4 V, testn at 0.4 V and vrefp at 1.4 V. Nothing in the summer is on vdd any more, so its vdd pin carries no current, and every other pin carries at most 1.98 uA (testp into vcm through the test gate held at Vgs = 0, ff_hot, 85 C). An nfet-only gate was not an option, because it would pass the tone's 1.4 V peak with 0.31 V of gate drive at ss_cold. The bench reads the tone's gain at both peaks of its 0.4 to 1.4 V swing against its small-signal weight w_test, and the two agree within 0.15 % at every corner and temperature end (+0.148 % at ss_cold, -40 C). Run: ``signoff sim signoff/moret.toml summer capbank retime quantizer timing_offset --corner tt,ss_cold,ff_hot -j 2`` on 2026-12-20, on the circuit of commit 92d98f5.
+
+Comparator load of the summing node
+   The summer bench loaded each summing node with a 3 x 3 um MIM capacitor as a stand-in for the comparator. It now carries the quantizer itself, held in reset as the StrongARM is through the half period before each sample, and the 10 fF wires that moret puts on sump and sumn. The time constant reads 0.191 to 0.310 ns over the corners and temperature ends, against 0.185 to 0.369 ns with the stand-in, and is the lag that dac_timing takes into the loop-delay error (same run).
+
 Quantizer, clock and DAC
 ------------------------
 
@@ -116,6 +122,57 @@ Clock sources in the block benches
 
 Device names that differ only in case
    ngspice ignores case, so MPSa and MPsa collided. They were renamed.
+
+Summing-node lag in the loop-delay error (DR-20)
+   The loop-delay error left out the summing node, which every main DAC step passes before the comparator. With its lag the old delay line read -0.52 ns at tt, 85 C, and -0.90 ns at ff_passives_high, 85 C, while ss_passives_low, -40 C read +0.30 ns and left D little room to grow (``signoff sim`` of dac_timing and summer at the three corners and both passives crossings, 2026-12-20, tree of commit 96bb705, with the summer's lag of that tree). D was a chain of MOS-loaded inverters, which follows the transistors, whereas the lag and most of the integrators' excess delay follow the resistors and capacitors, so no single retune of D met both passives crossings. ``dac_timing`` now takes the lag from the summer bench at the same corner and prints it as ``summer_lag_ns``. The summing node of the DAC bench is fed from a fixed source and drives no comparator, so it cannot give that lag.
+
+Delay line with an RC part (DR-20)
+   D is now five n1/p2 inverters with 4.4/1 MOS loads (the gate part, about 1.4 ns at tt), then two sections of one summer resistor segment (0.69 x 37.1 um of res_high_po) into a 2.2 x 2.2 um MIM capacitor, driven by p6/n3 inverters (the RC part, about 0.6 ns at tt). The two sections see opposite edges, so a skewed inverter threshold at sf or fs cancels to first order. A study of candidate lines over the five corners and both temperature ends showed the limit of this scheme. The main path rises by 0.35 to 0.40 ns from -40 C to 85 C at every corner, from the OTAs' gain-bandwidth at fixed bias, and varies little with process, while a gate delay follows process and supply and an RC delay twice as strongly follows the passives. The best mix leaves about +-0.3 ns, and the sizes were picked to centre the error. It reads -0.397 ns (ff_passives_high, 85 C) to +0.366 ns (ss_cold, -40 C):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Temperature (C)
+        - D (ns)
+        - Summer lag (ns)
+        - Excess delay (ns)
+        - Error (ns)
+      * - tt
+        - -40 / 85
+        - 2.037 / 2.077
+        - 0.240 / 0.256
+        - 1.176 / 1.510
+        - +0.040 / -0.286
+      * - ss_cold
+        - -40 / 85
+        - 2.682 / 2.623
+        - 0.291 / 0.310
+        - 1.276 / 1.658
+        - +0.366 / -0.090
+      * - ff_hot
+        - -40 / 85
+        - 1.615 / 1.700
+        - 0.192 / 0.206
+        - 1.063 / 1.366
+        - -0.102 / -0.366
+      * - ff_passives_high
+        - -40 / 85
+        - 1.918 / 2.017
+        - 0.299 / 0.320
+        - 1.247 / 1.600
+        - -0.091 / -0.397
+      * - ss_passives_low
+        - -40 / 85
+        - 2.320 / 2.289
+        - 0.186 / 0.198
+        - 1.049 / 1.392
+        - +0.337 / -0.046
+
+   Runs: ``signoff sim signoff/moret.toml dac_timing --corner tt,ss_cold,ff_hot -j 2`` and ``signoff sim benches/crossed.toml dac_timing --corner ff_passives_high,ss_passives_low -j 2 -D run=dt1``, 2026-12-20, on the circuit of commit 32c70f6. The delay-line fault (MOS loads at 1.4 um in place of 4.4 um) shortens D from 2.037 to 1.354 ns at tt, -40 C and from 2.077 to 1.367 ns at 85 C, and the error reads -0.643 and -0.997 ns (``signoff sim`` of dac_timing at tt on a patched copy, same day).
+
+Clock to dout
+   ``dac_timing`` prints dout's delay after the rising clk edge, 50 % to 50 %, with the 20 fF load of the bench: 0.383 to 0.616 ns for a rising dout and 0.364 to 0.576 ns for a falling one, from ff_hot, -40 C to ss_cold, 85 C (same runs). dout changes only at the rising clk edge.
 
 Drawn first integrator
 ----------------------

@@ -36,7 +36,7 @@ C {devices/lab_pin.sym} -380 -150 0 1 {name=l18 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -420 -180 0 0 {name=l19 sig_type=std_logic lab=test_en}
 C {devices/lab_pin.sym} -380 -180 0 1 {name=l20 sig_type=std_logic lab=vss}
 T {lvt gates because standard ones barely conduct at 0.9 v at ss -40 c} -160 -170 0 0 0.25 0.25 {}
-T {n 20/0.15 and p 30/0.35 give 411 ohm at worst, 0.26 % of r_t} -160 -145 0 0 0.25 0.25 {}
+T {n 20/0.15 and p 30/0.35: test gates 368 ohm, vcm ties 725 ohm at worst (ss_cold, -40 c), at most 0.46 % of r_t} -160 -145 0 0 0.25 0.25 {}
 T {p wells at vrefp: sources sit on vcm and the test pins, which stay driven while vdd is down} -160 -120 0 0 0.25 0.25 {}
 T {r_a 10 kohm, r_b 72 kohm in 4 segments, r_t 144 kohm in 8 segments} 500 -170 0 0 0.25 0.25 {}
 T {0.69 um wide and in 18 kohm segments to keep the summing node under 0.5 ns} 500 -145 0 0 0.25 0.25 {}
