@@ -169,7 +169,10 @@ Delay line with an RC part (DR-20)
         - 1.049 / 1.392
         - +0.337 / -0.046
 
-   Runs: ``signoff sim signoff/moret.toml dac_timing --corner tt,ss_cold,ff_hot -j 2`` and ``signoff sim benches/crossed.toml dac_timing --corner ff_passives_high,ss_passives_low -j 2 -D run=dt1``, 2026-12-20, on the circuit of commit 32c70f6. The delay-line fault (MOS loads at 1.4 um in place of 4.4 um) shortens D from 2.037 to 1.354 ns at tt, -40 C and from 2.077 to 1.367 ns at 85 C, and the error reads -0.643 and -0.997 ns (``signoff sim`` of dac_timing at tt on a patched copy, same day).
+   Runs: ``signoff sim signoff/moret.toml dac_timing --corner tt,ss_cold,ff_hot -j 2`` and ``signoff sim benches/crossed.toml dac_timing --corner ff_passives_high,ss_passives_low -j 2 -D run=dt1``, 2026-12-20, on the circuit of commit 32c70f6. The delay-line fault (MOS loads at 1.4 um in place of 4.4 um) shortens D from 2.037 to 1.354 ns at tt, -40 C and from 2.077 to 1.367 ns at 85 C, and the error reads -0.643 and -0.997 ns (``signoff sim`` of dac_timing at tt on a patched copy, same day). At the other crossings the error reads -0.299 to +0.135 ns (ss_high_supply, ff_low_supply, sf and fs at both temperature ends, ``python3 -m moret.crossed --bench dac_timing --bench summer --bench retime --jobs 1``, same day, circuit of commit 930b7fd), and the extracted front's ``dac_timing`` in moret_front.toml gives the same D and a settling time of at most 0.83 ns.
+
+Retiming fault at ff_passives_high with the longer D
+   With the new delay line the crossed run of ``retime`` read two faulty periods of 200 at ff_passives_high, 85 C, both in its pass at the whole-modulator step of 0.5 ns. The pass resolved at 20 ps read none, and every locked corner and the other five crossings read none. In both periods q had settled 2.8 ns after the previous edge and the master had taken it (mi at 1.89 V through its open phase), but in the one 0.5 ns step that crosses the next rising clk edge, where the master closes as the slave opens, the master came out in the opposite state, so r kept the old decision for a whole period. q was steady across that step. The flip is a wrong solution of the latch in a step that spans both clock moves, which the new timing of the StrongARM's own edges (D = 2.02 ns there) lets the step control land on. It is not mended. Runs: the crossed run above, and a copy of the bench that printed the faulty periods.
 
 Clock to dout
    ``dac_timing`` prints dout's delay after the rising clk edge, 50 % to 50 %, with the 20 fF load of the bench: 0.383 to 0.616 ns for a rising dout and 0.364 to 0.576 ns for a falling one, from ff_hot, -40 C to ss_cold, 85 C (same runs). dout changes only at the rising clk edge.
