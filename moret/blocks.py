@@ -28,7 +28,7 @@ vinn inn 0 dc 0.9 ac 0.5 180
 xfront vdd 0 inp inn vrefp vrefn vcm ib1 t0 t1 t2 t3 t4 dm dmb dm dmb x1p x1n mainp mainn dirp dirn
 + vg1p vg1n vg1p vg1n cms1 cms1 moret_front
 xint2 vdd 0 x1p x1n mainp mainn vcm ib2 t0 t1 t2 t3 t4 x2p x2n vg2p vg2n vg2p vg2n cms2 cms2 moret_int2
-xsum vdd 0 x2p x2n dirn dirp vcm vcm 0 vcm sump sumn moret_summer
+xsum vdd 0 x2p x2n dirn dirp vcm vcm 0 vcm vrefp sump sumn moret_summer
 xreturn1 vcm x1p x1n vg1p vg1n integrator_fixture
 xreturn2 vcm x2p x2n vg2p vg2n integrator_fixture
 * the operating point needs over 1000 iterations without this
@@ -157,3 +157,11 @@ def loop_excess_ns(first, second):
     through integrator 2 alone (weight k3, delay second).
     """
     return ((first + second) + design.K3 * second) / (1 + design.K3)
+
+
+def loop_delay_error_ns(d_ns, t_cq_ns, t_dac_ns, excess_ns, lag_ns):
+    """The StrongARM's clock delay less every lag that the main dac's step meets before the comparator samples it."""
+    parts = (d_ns, t_cq_ns, t_dac_ns, excess_ns, lag_ns)
+    if not all(np.isfinite(parts)) or min(parts) <= 0:
+        raise ngspice.SimulationError(f"the loop-delay parts {parts} are not all positive numbers")
+    return d_ns - t_cq_ns - t_dac_ns - excess_ns - lag_ns
