@@ -6,8 +6,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from moret import blocks, ngspice, parameters  # noqa: E402
 
 context = ngspice.Context(os.environ["SIGNOFF_DIR"])
-code = blocks.nearest_code(blocks.integrator_sweep(context))
-first, second = blocks.excess_delays(context.folder, code)
+code, sweep = blocks.nearest_code_search(context)
+first, second = blocks.excess_delays(context.folder, code, sweep)
 loop = blocks.loop_excess_ns(first, second)
 
 # the summing node of the dac deck is fed from a fixed source in place of x2 and drives no comparator, so the lag
