@@ -237,6 +237,12 @@ The main job from a fresh clone
 Code search in the benches that need only the code
    Every whole-circuit bench picks its code from an AC run of both integrators, and a sweep of all 32 codes takes about 25 CPU-s at tt, almost all of it in the 32 operating points and AC analyses. The start-up, sine and loop-delay benches and the DC transfer's mismatch samples need only the code nearest design, so they sweep every fourth code and code 31, then the codes from two below to two above the pair between which the integrators' mean error changes sign, 14 to 16 codes in all. The benches that fit the model's bank to every code (the DC transfer's corner runs, trim and sndr) still sweep all 32. On the 57 sweeps of all 32 codes that lay on disk on 2026-12-20 (tt, ss_cold, ff_hot, both passives crossings, mismatch samples, codes 1 to 29 picked), the search picks the code of the full sweep every time. Side by side on one core at tt (header and cells of a trim run of commit 6d78ccd, two repeats), the full sweep took 23.2 and 27.1 CPU-s and the search 13.3 and 15.6 CPU-s, a ratio of 0.57.
 
+Cost of the start-up reset in every transient
+   The reset's 117 devices stay in every whole-modulator run, released. Their nodes still move by millivolts after the release (the clock input's gate, the window comparators' inputs on the common-mode senses, the count nodes through coupling), more than the device bypass lets pass, so every device is evaluated at every step. Side by side on one core each on 2026-12-20, the DC transfer's deck at tt, 0.5 FS (from ``signoff sim signoff/moret.toml dc_transfer``, commit 7f3606f) took 204.1 s of transient analysis with the reset and 150.6 s with its instance taken out of a copy of ``spice/moret.spice``, with 2709 against 2159 circuit equations and the same number of time points: 1.36 times. Setting the reset's devices' diffusion squares to zero in a copy took the equations to 2513 and saved nothing (186.4 against 184.3 s). The cost is paid for below, not by a change of the reset.
+
+Shorter steps in the model's timing and comparator runs
+   The model's block runs of the DAC's edges and of the comparator's threshold ran on steps of at most 10 and 20 ps, and took 31 and 29 CPU-s of each model build at tt. On steps of at most 20 and 40 ps they take 18.4 and 16.4 CPU-s. The delays moved by under 2 ps and the levels by under 3 uV (tt, -40 C, tree of commit e96146a), and the comparator's offset and hysteresis by under 0.2 uV on two mismatch samples at ss_cold (-5.000 and -0.714 mV, 1.838 and 1.833 mV; header and cells of a trim run of commit 6d78ccd, run side by side on one core each on 2026-12-20, 24.0 against 13.4 and 26.1 against 14.1 CPU-s). Every model build of the DC transfer's corner runs, trim and sndr has both runs, 36 builds in a CI run.
+
 Crossed corners
 ---------------
 

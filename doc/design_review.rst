@@ -106,7 +106,7 @@ The landed circuit was read as netlists and waveforms, with short runs of single
      - The start-up figure times only the common modes, so a loop still in overload, with both OTAs clipping symmetrically, passes it. In the same run the differential states swung beyond the OTAs' linear range until about 1.2 us.
      - serious
      - ``startup`` also times both integrators' differential states back inside their settled range (their span over the last 48 cycles, widened by half of it on each side and by 0.2 V at least), and fails when a state is still beyond 0.4 V a side at the end of the run.
-     - The project row ``startup_states`` holds that time within 687.5 ns at every corner and both temperature ends, and ``startup_states_high_supply`` at ss, 1.89 V, -40 C. The measurement is in place, but the overload itself is not mended: the rows are missed at tt, -40 C (845 ns), at ff_hot, -40 C and 85 C (720 and 690 ns) and at the high-supply crossing (690 ns), and stand in ``signoff/pending``. The cause, three attempts and the mend that a study shows (a reset of the integrators' states released after the common modes settle) are in the design notes.
+     - The project row ``startup_states`` holds that time within 687.5 ns at every corner and both temperature ends, and ``startup_states_high_supply`` at ss, 1.89 V, -40 C. In the first release the overload itself was not mended and the rows stood in ``signoff/pending``. The second release mends it with the start-up reset (DR-24) and reads the states against one fixed band (DR-30); the cause and the attempts are in the design notes.
    * - DR-17
      - The loop-delay error assumed 1.3 ns of OTA excess delay, while each integrator's measured excess delay lies between 0.79 and 1.23 ns over the corners, so the figure was off by up to 0.3 ns and named the wrong worst corners.
      - serious
@@ -122,3 +122,73 @@ The landed circuit was read as netlists and waveforms, with short runs of single
      - minor
      - The tracking is shown on the model with the trim procedure's 2^16-sample captures. The 1024-cycle transistor record is kept as ``make testtone``, outside CI.
      - The trim bench prints every reading of the scan on each die's model. ``make tracking`` reads the tone on transistors at three codes beside the model, outside CI (design notes, Test-tone reading on transistors).
+
+Review of the first release
+---------------------------
+
+The first release (the whole modulator on transistors at every corner, moret_front drawn and extracted, the model, the trim procedure and the datasheet) was read as netlists, logs and documents by reviewers who had no part in it, one on the circuits, one on the verification and one as a new user of the IP, with a few single-bench runs and one ``make modulator`` from a fresh clone. The plan's second revision was read by one more. Each case below was fixed in the second release, except where the last column says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-20
+     - The loop-delay error left out the summing node's lag, 0.20 to 0.37 ns, which every main-DAC step meets before the comparator. Counted, it read about -0.52 ns at tt and -0.87 ns at the ff_passives_high crossing, and retuning D could not fix both passives crossings, because D followed the transistors while the lag and the OTAs' excess delay follow the resistors and capacitors.
+     - serious
+     - ``dac_timing`` takes the lag from the summer's own bench at the same corner, with the real comparator as its load, and subtracts it. D is now a gate part of five inverters with MOS loads, which tracks the retiming latch and the DAC driver, and an RC part of two res_high_po and MIM sections, which tracks the passives.
+     - The project row ``loop_delay_error`` with ``summer_lag_ns`` at every corner and both temperature ends. ``make crossed`` runs ``dac_timing`` at both passives crossings and both ends (design notes, Crossed corners).
+   * - DR-21
+     - The summer's vcm ties and test gates were pfets with sources on vcm and the test pins and n-wells at vdd. With vdd at 0 V and those pins up, vcm sourced 356 uA and the test pins 311 uA into vdd. An nfet-only test gate could not pass the tone's 1.4 V peak at ss_cold.
+     - minor
+     - The summer takes a vrefp pin. The test and tie pfets have their n-wells on it, and the enable inverter that drives their gates is supplied from it, so the gates stay off while vdd is down. The reset's ties to vcm have their n-wells at vrefp too. No other leaf cell has a p-device on vcm, a test pin, a reference or a virtual ground, except the DAC's, which were already at vrefp.
+     - The summer bench with vdd at 0 V and the pins up prints each pin's current (project row ``summer_unpowered_current``, at most 10 uA), and a point with testp at 1.4 V and testn at 0.4 V prints the tone's gain against its small-signal weight (project row ``test_tone_gain``, within 0.5 %), both at every corner and both temperature ends.
+   * - DR-22
+     - ``make modulator`` ran 18 minutes silently from a fresh clone and then failed, because the python3 first on PATH has no matplotlib. It simulated the schematic front at code 14, so its figures could not be compared with the README's.
+     - serious
+     - The Makefile makes its own Python environment and builds the netlists, layout and extraction that the job needs. ``make modulator`` runs the sine bench at tt through ``signoff sim``, prints its progress once a minute and what it simulated, and gives each figure beside the datasheet row that it matches.
+     - A run from a fresh clone with an empty HOME, recorded in the README with its time and output; ``tests/test_modulator.py`` tests the summary.
+   * - DR-23
+     - The reading scales with the tester's tone level, so 5 % of tone error moves the picked code by one, more than the margin left after trim, and the datasheet gave no tolerance. The procedure opened every capture before scanning, so a garbled capture at a code that the scan never reaches rejected the die.
+     - serious
+     - The procedure opens a capture only when its scan reaches that code. A model study of the whole scan gives the picked code against the tone's level, DC level and frequency, and the datasheet states the tolerances that keep the worst trimmed error at its value with an exact stimulus: tone level within 1 %, source impedance included.
+     - ``tests/test_trim.py`` passes a garbled and a missing capture at codes the scan does not reach, and fails the die once the scan reaches the garbled one. ``make trim-study`` (design notes, Tester's tolerances on the test tone).
+   * - DR-24
+     - A reset released at a fixed delay after the supply could not fit every corner: the window between the common modes settling and the latest release that keeps the locked start-up row is four or five periods wide at sf, and a supply detector's trip moves by 58 to 99 ns between ramps.
+     - serious
+     - ``moret_reset`` holds both integrators' states at zero and their virtual grounds at vcm from power-up. Its count releases them two or three clock periods after both common-mode senses enter a band of about 20 mV around vcm, whose edges come from a resistor ratio of the references, and a timeout releases them after about 64 periods in any case.
+     - ``startup`` at every corner, both temperature ends and both ramps, and at ss, 1.89 V, -40 C, prints the release time and fails unless the reset releases exactly once (project rows ``startup_states`` and ``startup_states_high_supply``, locked row ``startup``). The ``reset`` and ``reset_switches`` benches hold the timeout, band edges (also with mismatch), off capacitance and leakage, released power and charge injection in project rows. ``make crossed`` runs ``startup`` at every crossing.
+   * - DR-25
+     - Benches that start with the supply up never clear the reset's timer, so its state would be whatever the operating point gives, and a late release holds dout alternating through the DC transfer's window. In the first cut of the reset the loop benches' operating point fell back to source stepping, which cleared the latch, so the loop rows measured the integrator with its reset switches on.
+     - serious
+     - The release latch is set-only. The whole-modulator fixture presets it released with ``.ic`` and saves and measures it at t = 0. The latch's state is a pin of ``moret_reset``, which the loop fixture and the off-switch bench pull released through 1 kohm, and the loop benches void their figures when it reads held.
+     - ``dc_transfer`` prints ``reset_released_t0``; ``loop1`` and ``loop2`` print ``reset_rel_v``; ``startup`` counts the releases.
+   * - DR-26
+     - CI took 4071 s and 379 printed CPU-minutes on the review's machine, twice the developers' figure, and the CPU script left out the planted faults' reruns. A second analog configuration for the drawn second integrator would add another twelve trim runs.
+     - serious
+     - The CPU script prints every bench's runs, every planted fault's rerun and the total. The test-path fault is caught by a row on the summer's test weight, a model parameter, in place of twelve trim reruns; the DC transfer's mismatch samples build no model; the benches that need only the code search it with about half the AC runs; the start-up runs stop 60 periods after the ramp. The drawn loop filter will have one analog configuration.
+     - ``.ci/run`` prints the CPU times (``.ci/cpu_times.py``, ``tests/test_cpu_times.py``), and the README records the total and the side-by-side ratios of the cut benches.
+   * - DR-27
+     - The model's summer weights, comparator offset, DAC levels and OTA gain came from decks whose devices are listed in another order, so a mismatch seed draws them apart from the judged die. Both integrators took one OTA gain and limit, from a deck that loaded it with a 1 um R_2. Nothing tested that a failed measure fails its run. The sine bench used a fixed code.
+     - minor
+     - Each integrator takes its OTA's gain and output limit from a sweep with its own next stage as drawn (R_2 of 1.41 um for the first, the summer's R_a for the second). The README says which model parameters are the judged die's under a mismatch seed. The sine bench picks its code from a block run at its corner and prints it.
+     - ``tests/test_ngspice.py`` runs a deck with a failed measure and expects the run to fail. The model's parameter lines in ``dc_transfer``, ``trim`` and ``sndr`` print ``gain1``, ``gain2``, ``limit1_v`` and ``limit2_v``. ``sine`` prints ``code``. ``make crossed`` was rerun on the new tree.
+   * - DR-28
+     - A receiver designer finds no clock-jitter tolerance, dynamic range, signal transfer or alias rejection, clock-to-dout timing, power at every corner or supply rejection in the datasheet, and the model has no pins.
+     - serious
+     - The datasheet gives the power at every corner and dout's timing against clk from benches that print them. Jitter, the signal transfer and a pin-level model come with the calibration mode.
+     - Rows ``power_every_corner``, ``clk_to_dout_rise`` and ``clk_to_dout_fall``, printed at every corner. The rest is not built yet.
+   * - DR-29
+     - MORET is called a hard macro, but only moret_front is drawn, and the leaf schematics other than the new clock and reset are grids of labels without wires.
+     - serious
+     - Drawing order: moret_int2 next, then the quantizer, clock, summer, bias and reset, and the macro with its pins, a LEF abstract and a top-level symbol; the OTA and quantizer schematics are redrawn with wires on their signal paths.
+     - Not built in this release; the next step draws moret_int2.
+   * - DR-30
+     - The states' start-up figure timed the idle pattern as well as overload. Its worst value in the review's run, 1054.85 ns at ss_cold, 85 C, came from a loop whose states never left +-0.3 V, read against a range set by the last 48 cycles.
+     - serious
+     - One band for both differential states at every corner, +-0.4 V: at zero input the states peak at about 0.3 V on transistors, and 0.4 V is half the OTA's linear range of +-0.8 V differential, so a clean start reads zero and a ring-down of 1 to 1.8 V cannot pass.
+     - ``startup`` prints ``state_band_v`` and each state's peak after release; ``tests/test_modulator.py`` tests the band rule.

@@ -50,12 +50,14 @@ quit
 .endc
 """
 
-# a third of the ramp of the quantizer's own bench, 0.71 mV a period, to keep the run short
+# a third of the ramp of the quantizer's own bench, 0.71 mV a period, on steps of up to 40 ps, which read the
+# same offset and hysteresis as 20 ps to 0.2 uV in half the time
 COMPARATOR_RAMP = ((".param vspan=20m", ".param vspan=10m"), (".param ramp_cycles=40", ".param ramp_cycles=14"),
-                   ("tran 10p $&tstop 0 10p", "tran 20p $&tstop 0 20p"))
+                   ("tran 10p $&tstop 0 10p", "tran 40p $&tstop 0 40p"))
 
-# one rising and one falling edge of the dac bench, which reads four
-TIMING_EDGES = (("let first = 3", "let first = 2"), ("let edges = 4", "let edges = 2"), ("tran 5p 140n 0 10p", "tran 5p 80n 0 10p"),
+# one rising and one falling edge of the dac bench, which reads four, on steps of up to 20 ps, which move the
+# delays by under 2 ps and the levels by under 3 uV against 10 ps
+TIMING_EDGES = (("let first = 3", "let first = 2"), ("let edges = 4", "let edges = 2"), ("tran 5p 140n 0 10p", "tran 5p 80n 0 20p"),
                 (".include integrator_fixture.spice", f".include {BENCHES / 'integrator_fixture.spice'}"),
                 (".include trim_sources.spice", f".include {BENCHES / 'trim_sources.spice'}"))
 
