@@ -157,7 +157,7 @@ def follow(process, folder, every):
     while process.poll() is None:
         time.sleep(2)
         if "sweep" not in said and (folder / "integrators.sp").is_file():
-            print("block run: AC sweep of both integrators at codes 0 to 31, to pick the code", flush=True)
+            print("block run: AC sweeps of both integrators, every fourth code and then the codes near the best, to pick the code", flush=True)
             said.add("sweep")
         deck = folder / "sine.sp"
         if "transient" not in said and deck.is_file():

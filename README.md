@@ -104,15 +104,15 @@ Each is a patch in `tests/faults/` that signoff's faults check applies to a copy
 | `miller_cap_on_first_stage`: the OTA's Miller capacitors strapped to xp and xn, past the nulling resistors, in schematic and layout alike | `moret_front.toml` | `ota_pm_int1` (38 deg at ff_hot, -40 C on the extracted front, in a run of 2026-12-20) |
 | `ota_quarter_miller_cap`: the Miller capacitors a quarter of their area in the schematic only | `moret_front.toml` | LVS of the drawn front |
 | `resistor_ends_swapped`: R_d1's vg ends taken in the wrong order in the layout script | `moret_front.toml` | LVS |
-| `delay_line_loads`: the delay line's MOS loads at 1.3 um in place of 5.3 um, so D shrinks from about 1.8 to 0.7 ns | `moret.toml` | `loop_delay_error` |
-| `test_resistor_short`: the last of the eight test-path resistor segments on each side at 3.71 um in place of 37.10 um, so the test tone reaches the summing node about 1 dB louder; the model carries it through the summer's weights into the procedure's code | `moret.toml` | `trim_ugf_int2` (caught in the CI run; in a run at tt on the tree before the bank change of 188858f the procedure picked code 7 in place of 10, and integrator 2 read +9.4 %) |
+| `delay_line_loads`: the MOS loads of the delay line's gate part at 1.4 um in place of 4.4 um, so D shrinks from about 2.04 to 1.35 ns at tt | `moret.toml` | `loop_delay_error` (-0.64 and -1.00 ns at tt, -40 and 85 C, on a patched copy, 2026-12-20) |
+| `test_resistor_short`: the last of the eight test-path resistor segments on each side at 3.71 um in place of 37.10 um, so the test tone reaches the summing node about 1 dB louder, and the model, which takes the test path's weight from the summer's block run, carries it into the procedure's code | `moret.toml` | `test_weight`, the model's test weight (0.0640 at tt against at most 0.0589, on a patched copy, 2026-12-20); before the row existed, a run at tt on the tree before commit 188858f showed the procedure picking code 7 in place of 10 and integrator 2 at +9.4 % |
 
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `make modulator` | the main job: netlists the cells and runs the whole modulator on transistors at tt, picks the code from an AC block run of both integrators, converts a -6 dBFS tone near 250 kHz for 1024 cycles, prints the tone level, SNDR and power, and writes `build/modulator/spectrum.png` |
-| `make test` | the tests: the Python tests, then `signoff run` on each configuration in `signoff/`, the two side by side |
+| `make modulator` | the main job: sets up its Python environment, builds the netlists and the extracted front, and runs the `sine` bench at tt through `signoff sim`, the whole modulator on transistors with the code picked from an AC block run of both integrators, converting a -6 dBFS tone near 250 kHz for 1024 cycles. It prints its progress once a minute and what it simulated, gives the tone level, SNDR and power beside the datasheet rows they match, and writes `build/modulator/spectrum.png` |
+| `make test` | the tests: sets up the Python environment, builds the netlists, layout and model, runs the Python tests, then `signoff run` on each configuration in `signoff/`, the two side by side |
 | `make layout` | draws moret_front in Magic and extracts it into `build/extracted/` |
 | `make crossed` | each block's bench once at the crossed corners, outside CI; writes `build/crossed/table.md` |
 | `make testtone` | reads the test tone through the whole modulator at tt (1024 cycles, outside CI; its reading is noise-limited, DR-19) |
@@ -120,13 +120,14 @@ Each is a patch in `tests/faults/` that signoff's faults check applies to a copy
 | `python3 -m moret.trim CODE=FILE ...` | the trim procedure as a tester runs it: reads one capture a code, prints the readings and `code = N` (datasheet, Trim procedure) |
 | `make tracking` | reads the test tone on transistors at tt at the picked code and four codes to each side, beside the model, outside CI (DR-19); writes `build/tracking/table.md` |
 | `make sndr-study` | reruns each corner's die from the CI run's `sndr` bench on the model, as built and with the changes that could lift its peak SNDR, outside CI |
+| `make trim-study` | runs the trim procedure's whole scan on the model of each die of the CI run's `trim` bench, with the tester's tone level, DC level and tone frequency moved one at a time, outside CI (DR-23); writes `build/trim_study/table.md` |
 | `make plots` | draws the datasheet's curves into `doc/` from the CI run's bench output |
 
-`make test` is what CI runs. `.ci/run` installs its packages first, checks that every tool is present, prints `signoff/pending`, and ends with its time and the CPU time of each bench.
+`make test` is what CI runs. `.ci/run` installs its packages first, checks that every tool is present, prints `signoff/pending`, and ends with its time, the CPU time of every bench and of every planted fault's rerun, and the total.
 
 ## Tools
 
-The project needs ngspice, xschem, Magic, netgen, KLayout, Verilator with a C++ compiler, the SKY130 PDK under `$PDK_ROOT`, and the sign-off command `signoff`, which judges every bench against the locked limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`. Python 3 with numpy, pytest, matplotlib and Pillow runs the benches' measurements and the tests.
+The project needs ngspice, xschem, Magic, netgen, KLayout, Verilator with a C++ compiler, the SKY130 PDK under `$PDK_ROOT`, and the sign-off command `signoff`, which judges every bench against the locked limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`. Python 3 with numpy, pytest, matplotlib and Pillow runs the benches' measurements and the tests. The Makefile makes `build/venv` once, a virtual environment of `/usr/bin/python3` with the system's packages, and installs from PyPI any of the four that it lacks, because the python3 first on PATH on this machine has no matplotlib.
 
 ## Simulation time
 
@@ -138,7 +139,7 @@ One 300-cycle run at tt takes 117 s of transient analysis, against 219 s for the
 
 | Path | Contents |
 |---|---|
-| `xschem/` | leaf cells: moret_ota, moret_bias, moret_capbank, moret_dac, moret_quantizer, moret_summer, moret_clock |
+| `xschem/` | leaf cells: moret_ota, moret_bias, moret_capbank, moret_dac, moret_quantizer, moret_summer, moret_clock, moret_reset |
 | `spice/` | hand-written levels above the leaves: moret_front, moret_int2, moret |
 | `layout/` | the Magic script that draws moret_front, its extraction settings and the plot of the layout |
 | `benches/` | ngspice decks and the command benches that run the whole modulator |
