@@ -246,7 +246,7 @@ Shorter steps in the model's timing and comparator runs
 Crossed corners
 ---------------
 
-``make crossed`` runs each block's bench once at the crossings that the locked corners leave out, with the drawn front extracted. Every row that runs at both temperature ends does so there too, so ss at 85 C and ff at -40 C come with the supply crossings. The crossings are ss at 1.89 V (ss_high_supply), ff at 1.71 V (ff_low_supply), sf and fs at 1.8 V, ff with resistors and capacitors high (ff_passives_high) and ss with them low (ss_passives_low). The table gives the worst figure of each row over both temperature ends, from the run of 2026-12-20 on the second cut (its table is ``build/crossed/table.md``; ``ota_startup`` was run again after its stand-in was corrected). The unity-gain frequency rows apply at every crossing here, though the specification sets them at the slow corner.
+``make crossed`` runs each block's bench once at the crossings that the locked corners leave out, with the drawn front extracted. Every row that runs at both temperature ends does so there too, so ss at 85 C and ff at -40 C come with the supply crossings. The crossings are ss at 1.89 V (ss_high_supply), ff at 1.71 V (ff_low_supply), sf and fs at 1.8 V, ff with resistors and capacitors high (ff_passives_high) and ss with them low (ss_passives_low). The table gives the worst figure of each row over both temperature ends, from three runs of ``python3 -m moret.crossed`` (the command behind ``make crossed``) of 2026-12-20 on the second release, one bench set each: loop1, loop2, quantizer, timing_offset and startup on commit 7ebefbf, capbank and the OTA benches on commit 17fdcad, whose circuits they share, and dac_timing, summer and retime on commit 930b7fd, the delay line and summer of this release before the reset was merged, which none of those three benches holds. The unity-gain frequency rows apply at every crossing here, though the specification sets them at the slow corner.
 
 .. list-table::
    :header-rows: 1
@@ -259,47 +259,47 @@ Crossed corners
      - ff_passives_high
      - ss_passives_low
    * - ota_ugf_int1 (MHz)
-     - 121.5
-     - 123.7
-     - 121.2
-     - 122.2
-     - 127.7
-     - 118.2
+     - 117.2
+     - 119.2
+     - 117.0
+     - 117.7
+     - 123.2
+     - 113.9
    * - ota_pm_int1 (deg)
-     - 67.2
-     - 62.9
-     - 66.0
-     - 66.7
-     - 66.0
-     - 63.3
-   * - cmfb_pm_int1 (deg)
-     - 68.0
-     - 60.8
-     - 65.6
-     - 63.4
-     - 67.9
-     - 61.3
-   * - ota_ugf_int2 (MHz)
-     - 141.0
-     - 142.5
-     - 140.2
-     - 140.9
-     - 149.2
-     - 135.3
-   * - ota_pm_int2 (deg)
-     - 64.8
-     - 67.4
-     - 69.7
-     - 70.8
-     - 61.5
+     - 68.7
+     - 64.1
+     - 67.1
+     - 67.8
      - 67.7
+     - 64.4
+   * - cmfb_pm_int1 (deg)
+     - 66.9
+     - 59.3
+     - 64.2
+     - 62.2
+     - 66.8
+     - 59.6
+   * - ota_ugf_int2 (MHz)
+     - 138.6
+     - 140.9
+     - 138.3
+     - 138.9
+     - 146.7
+     - 133.8
+   * - ota_pm_int2 (deg)
+     - 65.4
+     - 67.6
+     - 70.1
+     - 71.1
+     - 62.0
+     - 67.8
    * - cmfb_pm_int2 (deg)
-     - 72.5
-     - 66.3
-     - 70.4
-     - 68.3
-     - 72.2
-     - 67.0
+     - 71.1
+     - 64.5
+     - 68.8
+     - 66.9
+     - 70.9
+     - 65.0
    * - dac_settle (ns)
      - 0.72
      - 0.63
@@ -308,12 +308,12 @@ Crossed corners
      - 0.56
      - 0.82
    * - loop_delay_error (ns)
-     - -0.215
-     - -0.183
-     - -0.198
-     - -0.222
-     - -0.494
-     - +0.492
+     - -0.216
+     - -0.299
+     - -0.269
+     - -0.287
+     - -0.397
+     - +0.337
    * - dac_edge_mismatch (ps)
      - 0.91
      - 0.30
@@ -333,7 +333,7 @@ Crossed corners
      - 0
      - 0
      - 0
-     - 0
+     - 2, missed
      - 0
    * - bank_switch_tau (ps)
      - 13.8
@@ -343,28 +343,42 @@ Crossed corners
      - 9.5
      - 48.3
    * - summer_tau (ns)
-     - 0.37
-     - 0.20
-     - 0.28
-     - 0.28
-     - 0.38
-     - 0.19
+     - 0.310
+     - 0.206
+     - 0.257
+     - 0.256
+     - 0.320
+     - 0.198
    * - startup (ns)
+     - 451
+     - 482
+     - 523
+     - 491
+     - 631
      - 420
-     - 323
-     - 576
-     - 375
-     - 436
-     - 358
    * - startup_states (ns)
-     - 690, missed
-     - 428
-     - 714, missed
-     - 629
-     - 674
-     - 653
+     - 8
+     - 363
+     - 38
+     - 118
+     - 0
+     - 0
+   * - reset release after the 20 ns ramp, -40 and 85 C (ns)
+     - 253 to 407
+     - 252 to 436
+     - 218 to 465
+     - 308 to 443
+     - 402 to 558
+     - 272 to 609
+   * - reset release after the 500 ns ramp, -40 and 85 C (ns)
+     - 257 to 333
+     - 256 to 393
+     - 362 to 439
+     - 281 to 370
+     - 376 to 422
+     - 176 to 292
 
-The states' start-up is missed at two crossings. At ss_high_supply, -40 C, the states come back 690 ns after a 20 ns ramp, and at sf, -40 C, 714 ns after a 500 ns ramp, against 687.5 ns. In both the states reach 1.1 to 1.6 V after the ramp and the loop's recovery from that overload is slow. The first case is kept as the row ``startup_states_high_supply`` (ss_cold at 1.89 V, -40 C), and both stand in ``signoff/pending``, not mended yet. The loop-delay error is met at every crossing but with 6 to 8 ps to spare at the passives crossings, where the delay line D follows the transistors and the integrators' excess delay follows the resistors and capacitors. The first run of the states' figure read 1137 ns at ss_passives_low, 85 C, where the states never left +-0.28 V: at zero input the idle pattern slips now and then beyond the span of the last 48 cycles. The settled range is now widened by at least 0.2 V, and the figures in the table are those of the same waveforms read that way. ``ota_dc``, ``ota_noise`` and ``ota_startup`` have no rows. Their figures are in the table file, and the OTA's stand-in settles at every crossing, to within 11 mV of vcm.
+Every row is met at every crossing but one. The retiming latch reads 2 faulty periods of 200 at ff_passives_high, 85 C (see Retiming fault at ff_passives_high with the longer D); it stands in ``signoff/pending``. The loop-delay error, now with the summing node's lag, lies within -0.40 and +0.34 ns at the crossings, and the states' start-up, now held by the reset, is at most 363 ns (ff_low_supply, -40 C), so ``startup_states_sf_crossing`` has left the pending list. ``ota_dc``, ``ota_noise``, ``ota_startup``, ``quantizer`` and ``timing_offset`` have no rows; their figures are in the tables of the runs, and the OTA's stand-in settles at every crossing.
 
 Model
 -----
