@@ -9,10 +9,10 @@ from moret import blocks, design, modulator, ngspice  # noqa: E402
 
 RAMPS = (20e-9, 500e-9)
 BAND = 0.025
-# settled band of each differential state, the same at every corner: at zero input the states stay within
-# +-0.3 V on transistors, and +-0.4 V is half the OTA's linear range of +-0.4 V a side, so a clean start
-# reads zero and a ring-down from 1 to 1.8 V cannot pass
-STATE_BAND = 0.4
+# settled band of each differential state, the same at every corner: at zero input the idle pattern reaches
+# 0.47 V on transistors (ss_cold, -40 C) and the model's states 0.45 V, so +-0.65 V leaves about 1.4 times
+# that, stays inside the OTA's linear range of +-0.8 V, and a ring-down from 1 to 1.8 V cannot pass
+STATE_BAND = 0.65
 # the rows allow 44 periods after the supply settles; 16 more show a state that rings beyond the band, since
 # the overloaded loop's ring-down cycle is about 26 periods, and give the reset time to release first
 LIMIT = 44 * design.PERIOD

@@ -408,7 +408,7 @@ Start-up overload (DR-16)
    After the bank change of commit 188858f the ends that miss moved, as a ring-down from a chaotic start does. In the CI run of 2026-12-20 on commit 7a6ee08 the states need 1054.9 ns at ss_cold, 85 C (20 ns ramp), 714.1 ns at tt, -40 C (500 ns ramp) and 689.9 ns at ff_hot, 85 C (20 ns ramp), and meet the row at ff_hot, -40 C (628.2 ns), ss_cold, -40 C (656.3 ns), tt, 85 C (497.4 ns) and at ss, 1.89 V, -40 C (643.2 ns), where they missed before.
 
 States' settled band (DR-30)
-   The states' row first took each state's settled range from its span over the last 48 cycles. That read an idle-pattern change as a late start: 1054.85 ns at ss_cold, 85 C after the 20 ns ramp, from a loop whose states never left +-0.3 V (the review's CI run). The row now uses one band for both differential states at every corner, +-0.4 V. At zero input the states peak at about 0.3 V on transistors, and 0.4 V is half of the OTA's linear range of +-0.4 V a side (0.8 V differential), so a start that never overloads reads zero and a ring-down of 1 to 1.8 V cannot pass. The figure is the last time either state lies outside the band, less the ramp, and a state outside the band at the end of the run fails the run. The bench prints the band and each state's peak after settling (``x1_peak_ramp20_v`` and the like).
+   The states' row first took each state's settled range from its span over the last 48 cycles. That read an idle-pattern change as a late start: 1054.85 ns at ss_cold, 85 C after the 20 ns ramp, from a loop whose states never left +-0.3 V (the review's CI run). The row now uses one band for both differential states at every corner. It was first +-0.4 V, half the OTA's linear range of +-0.8 V differential, from idle patterns that peaked at about 0.3 V. With the delay line of this release the idle pattern at ss_cold, -40 C reaches 0.47 V after the reset's release, and that band read 744.95 ns there in the CI run of 2026-12-20 on commit e2eacb4, from a loop that never overloaded (both states at most 0.47 V from the release on, read from the run's waveforms). At zero input the model's states peak at 0.37 V (x1) and 0.45 V (x2) at the locked corners in the same run (``model_x1_peak_v`` and ``model_x2_peak_v`` of ``dc_transfer``). The band is now +-0.65 V, about 1.4 times the larger of those peaks, inside the OTA's linear range, and well below the 1 to 1.8 V of a start-up ring-down, so a start that never overloads reads zero. Read that way, the same waveforms give 0 ns at every point of that run. The figure is the last time either state lies outside the band, less the ramp, and a state outside the band at the end of the run fails the run. The bench prints the band and each state's peak after settling (``x1_peak_ramp20_v`` and the like).
 
 Start-up reset (DR-24, DR-25)
    ``moret_reset`` holds both integrators from power-up until both common modes have settled. Its switches short each integrator's outputs (n 20/0.5 and p 10/0.5, about 150 ohm) and tie each virtual ground to vcm (n lvt 2/0.15 and p lvt 0.42/0.35, the p-devices' n-wells at vrefp). The p half of each tie conducts from vdd = 0, because vcm is up before the supply. A supply-good node (a divider of 4 x 229 kohm into an nfet, with a weak lvt pull-up and 20 fF to vdd) keeps the count, the timeout and the latch cleared while vdd is low and until the cell's bias is up. Four comparators with an lvt pair of 8/2 each, whose offset source is an eighth of the tail, form a window of about +-9 to +-17 mV around vcm on both common-mode senses (``cms1``, ``cms2``). Each comparator reads high only while its edge of the window is met, so an unbiased comparator reads out of band. A switched-capacitor count (Ck/Cs = 2.6) crosses its inverter's threshold on the second or third clk period in band and is emptied whenever the band is left. A second one (Cb/Cs = 120) trips after about 64 periods in any case. Either sets a NOR latch that only the supply-good node clears. Released, the latch stops the cell's clock and the comparators' tails. The cell has 110 devices and no pin is added to moret.

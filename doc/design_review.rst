@@ -190,5 +190,5 @@ The first release (the whole modulator on transistors at every corner, moret_fro
    * - DR-30
      - The states' start-up figure timed the idle pattern as well as overload. Its worst value in the review's run, 1054.85 ns at ss_cold, 85 C, came from a loop whose states never left +-0.3 V, read against a range set by the last 48 cycles.
      - serious
-     - One band for both differential states at every corner, +-0.4 V: at zero input the states peak at about 0.3 V on transistors, and 0.4 V is half the OTA's linear range of +-0.8 V differential, so a clean start reads zero and a ring-down of 1 to 1.8 V cannot pass.
+     - One band for both differential states at every corner, +-0.65 V: at zero input the idle pattern reaches 0.47 V on transistors and the model's states 0.45 V, and the band leaves about 1.4 times that inside the OTA's linear range of +-0.8 V differential, so a clean start reads zero and a ring-down of 1 to 1.8 V cannot pass.
      - ``startup`` prints ``state_band_v`` and each state's peak after release; ``tests/test_modulator.py`` tests the band rule.
