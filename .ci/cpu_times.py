@@ -138,8 +138,19 @@ def summary(runs):
     return text
 
 
-def report(root=ROOT, birth=birth_time, out=print):
-    folders = sorted(path for path in root.glob("*") if path.is_dir()) if root.is_dir() else []
+def configurations(folder=Path("signoff")):
+    """The names of the sign-off configurations, whose runs CI makes; extraction leaves folders of its own beside them."""
+    return sorted(path.stem for path in folder.glob("*.toml") if not path.name.endswith(".limits.toml"))
+
+
+def report(root=ROOT, birth=birth_time, out=print, names=None):
+    if names is None:
+        folders = sorted(path for path in root.glob("*") if path.is_dir()) if root.is_dir() else []
+    else:
+        folders = [root / name for name in names]
+        missing = [folder for folder in folders if not folder.is_dir()]
+        if missing:
+            raise CostError(f"no sign-off run of {', '.join(folder.name for folder in missing)} under {root}")
     if not folders:
         raise CostError(f"no sign-off run under {root}")
     found = {folder.name: configuration(folder, birth) for folder in folders}
@@ -199,7 +210,7 @@ def report(root=ROOT, birth=birth_time, out=print):
 
 def main():
     try:
-        report()
+        report(names=configurations())
     except CostError as error:
         print(f"cpu_times: {error}", file=sys.stderr)
         return 1

@@ -131,3 +131,20 @@ def test_each_configuration_has_its_own_sum(tmp_path):
     lines = []
     assert cpu_times.report(root, fake_birth, lines.append) == pytest.approx(318 + 630)
     assert "Each configuration with its faults: moret 5.3 min, moret_front 10.5 min" in lines
+
+
+def test_only_the_named_configurations_are_read(tmp_path):
+    root = tree(tmp_path)
+    # an extraction's folder beside the configurations, with no report of its own
+    (root / "moret_front_extract.extract.moret_front/cells").mkdir(parents=True)
+    with pytest.raises(cpu_times.CostError, match="no report.json"):
+        cpu_times.report(root, fake_birth, lambda line: None)
+    assert cpu_times.report(root, fake_birth, lambda line: None, ["moret"]) == pytest.approx(318)
+    with pytest.raises(cpu_times.CostError, match="no sign-off run of moret_front"):
+        cpu_times.report(root, fake_birth, lambda line: None, ["moret", "moret_front"])
+
+
+def test_configurations_leave_out_the_locked_limits(tmp_path):
+    for name in ("moret.toml", "moret.limits.toml", "moret_front.toml", "moret_front.limits.toml"):
+        (tmp_path / name).write_text("")
+    assert cpu_times.configurations(tmp_path) == ["moret", "moret_front"]
