@@ -25,9 +25,11 @@ The noise transfer function is (1 - z^-1)^2. The sampled loop filter is z^-1 (2 
    * - DAC
      - Main NRZ driver from the retiming latch into both integrators; direct driver of gain 2 from the SR latch into the summer.
    * - Summer
-     - R_a from x2, R_b from the direct DAC and R_t from the test pins, with the test path tied to vcm when test_en is low.
+     - R_a from x2, R_b from the direct DAC and R_t from the test pins, with the test path tied to vcm when test_en is low. The test and tie pfets have their n-wells at vrefp, so the pins draw no current into an unpowered supply.
+   * - Start-up reset
+     - Switches across each integrator's outputs and from its virtual grounds to vcm, held on from power-up until both common modes have settled, then released for good by a set-only latch.
 
-The main DAC switches one period after the comparator samples. The StrongARM is clocked by clk delayed by D, which matches the retiming latch's clock-to-output, the DAC driver and the OTAs' excess delay, so the effective loop delay stays within 0.5 ns of one period at every corner.
+The main DAC switches one period after the comparator samples. The StrongARM is clocked by clk delayed by D, which matches the retiming latch's clock-to-output, the DAC driver, the OTAs' excess delay and the summing node's lag, so the effective loop delay stays within 0.5 ns of one period at every corner. D has a gate part, which tracks the transistors, and an RC part of the loop filter's own resistor and capacitor types, which tracks the passives.
 
 Pins and operating conditions
 -----------------------------
