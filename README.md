@@ -18,7 +18,7 @@ MORET is a second-order continuous-time delta-sigma modulator hard macro in SKY1
                                                     +----------------------------------------------------------------------------+
 ```
 
-The target noise transfer function is (1 - z^-1)^2. The main DAC switches on clk from the retiming latch, so the loop delay is one full period. The StrongARM samples on clk delayed by D, which matches the main path's delay (retiming clock-to-output, DAC driver and the OTAs' excess delay). The direct DAC, driven from the SR latch, supplies the z^-1 term of gain 2 at the comparator input, and the integrator gains come from the impulse-invariant image of (3z - 2)/(z - 1)^2 for an NRZ pulse.
+The target noise transfer function is (1 - z^-1)^2. The main DAC switches on clk from the retiming latch, so the loop delay is one full period. The StrongARM samples on clk delayed by D, which matches the main path's delay (retiming clock-to-output, DAC driver, the OTAs' excess delay and the summing node's lag); D has a gate part and an RC part, so it follows both the transistors and the passives. The direct DAC, driven from the SR latch, supplies the z^-1 term of gain 2 at the comparator input, and the integrator gains come from the impulse-invariant image of (3z - 2)/(z - 1)^2 for an NRZ pulse. A start-up reset (moret_reset) holds both integrators' states at zero and their virtual grounds at vcm from power-up until both OTAs' common modes have settled, then releases them for good, so the loop never starts from an overload.
 
 ## Ports
 
