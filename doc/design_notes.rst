@@ -543,13 +543,13 @@ Plan targets not met
 --------------------
 
 OTA loop unity-gain frequency, target 125 MHz
-   In the CI run of 2026-12-20 on commit 6deb6b1 the drawn and extracted front reaches 115.5 MHz at ss_cold, 85 C, code 0, below the plan's target and above the binding 100 MHz; the second integrator, still a schematic with estimated wire loads, reaches 132.7 MHz. With the bank moved down four units (commit 188858f) code 0 holds less capacitance, and the CI run of the same day on commit 7a6ee08 reads 111.9 and 131.2 MHz. The first integrator's schematic, whose wire loads left it with the layout, reaches 134.4 MHz (``signoff sim signoff/moret_front.toml loop1 --schematic``, the same day).
+   In the CI run of 2026-12-20 on commit 6deb6b1 the drawn and extracted front reaches 115.5 MHz at ss_cold, 85 C, code 0, below the plan's target and above the binding 100 MHz; the second integrator, still a schematic with estimated wire loads, reaches 132.7 MHz. With the bank moved down four units (commit 188858f) code 0 holds less capacitance, and the CI run of the same day on commit 7a6ee08 reads 111.9 and 131.2 MHz. The first integrator's schematic, whose wire loads left it with the layout, reaches 134.4 MHz (``signoff sim signoff/moret_front.toml loop1 --schematic``, the same day). In the CI run of 2026-12-20 on commit b2784e4, with the start-up reset's released switches on both OTAs, the extracted front reads 111.5 MHz and the second integrator 130.6 MHz.
 
 Power, target 4 mW
-   The CI run on commit 7a6ee08 reads 4.009 mW at tt (vdd 3.959, vrefp 0.069, vrefn -0.020 mW); the one on commit 6deb6b1 read 4.003 mW at tt (vdd 3.954, vrefp 0.069, vrefn -0.020 mW), 3 uW above the plan's target and well inside the 10 mW row. The 1.4 times larger second stages, which the drawn bank's load needed, added about 0.8 mW.
+   The CI run on commit 7a6ee08 reads 4.009 mW at tt (vdd 3.959, vrefp 0.069, vrefn -0.020 mW); the one on commit 6deb6b1 read 4.003 mW at tt (vdd 3.954, vrefp 0.069, vrefn -0.020 mW), 3 uW above the plan's target and well inside the 10 mW row. The 1.4 times larger second stages, which the drawn bank's load needed, added about 0.8 mW. In the CI run on commit b2784e4, with the new delay line and the reset, it reads 3.998 mW at tt, inside the target; 3.73 mW at ss_cold and 4.27 mW at ff_hot.
 
 One 300-cycle run in half the time
-   The aim was to halve the CPU time of one 300-cycle run against the landed bench. Side by side it takes 53 % of the landed transient (117.2 against 219.3 s, see Simulation time). The rest would have to come from the step control or the tolerances, which the DC transfer's accuracy depends on, so it was left there.
+   The aim was to halve the CPU time of one 300-cycle run against the landed bench. Side by side it takes 53 % of the landed transient (117.2 against 219.3 s, see Simulation time). The rest would have to come from the step control or the tolerances, which the DC transfer's accuracy depends on, so it was left there. The start-up reset's devices then made every transient 1.36 times longer (see Cost of the start-up reset in every transient), so a 300-cycle run now takes about 72 % of the landed bench's, an estimate from the two ratios.
 
 Attempts at missed limits
 -------------------------
