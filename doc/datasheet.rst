@@ -315,23 +315,23 @@ Every figure below comes from the CI run of 2026-12-20 on commit b2784e4 (``sign
 Curves
 ------
 
-The curves are drawn by ``make plots`` (``python3 -m moret.plots datasheet``) from the bench output of the CI run; the layout by ``layout/plot.py``.
+The curves are drawn by ``make plots`` (``python3 -m moret.plots datasheet``) from the bench output of the CI run on commit b2784e4; the layout by ``layout/plot.py``.
 
 .. figure:: sndr_amplitude.png
 
-   SNDR in 1 MHz against input amplitude at each corner, on the model trimmed at 27 C, with thermal noise (CI run of 2026-12-20 on commit 7a6ee08, ``sndr``).
+   SNDR in 1 MHz against input amplitude at each corner, on the model trimmed at 27 C, with thermal noise (CI run of 2026-12-20 on commit b2784e4, ``sndr``).
 
 .. figure:: spectrum_tt.png
 
-   Output spectrum at tt: the transistor record of ``sine`` (1024 samples, front extracted) and the model's record at -6 dBFS beside it (CI run of 2026-12-20 on commit 7a6ee08, ``sine`` and ``sndr``).
+   Output spectrum at tt: the transistor record of ``sine`` (1024 samples, front extracted) and the model's record at -6 dBFS beside it (CI run of 2026-12-20 on commit b2784e4, ``sine`` and ``sndr``).
 
 .. figure:: trim_readings.png
 
-   Test-tone reading against code on each corner's model at 27 C, with the target and the picked code (CI run of 2026-12-20 on commit 7a6ee08, ``trim``).
+   Test-tone reading against code on each corner's model at 27 C, with the target and the picked code (CI run of 2026-12-20 on commit b2784e4, ``trim``).
 
 .. figure:: trim_error.png
 
-   Each integrator's unity-gain frequency error before trim (nominal code) and after trim (picked code), at each corner and mismatch seed, on transistors with the front extracted (CI run of 2026-12-20 on commit 7a6ee08, ``trim``).
+   Each integrator's unity-gain frequency error before trim (nominal code) and after trim (picked code), at each corner and mismatch seed, on transistors with the front extracted (CI run of 2026-12-20 on commit b2784e4, ``trim``).
 
 .. figure:: moret_front_layout.png
 

@@ -90,7 +90,7 @@ The peak SNDR row asks for more than this loop can give: one bit, the (1 - z^-1)
 
 Two figures of this release are not met and stand in `signoff/pending`: the retiming latch at the ff_passives_high crossing, 85 C (two faulty periods of 200, outside CI), and the CI's CPU time (below).
 
-The datasheet, `doc/datasheet.rst`, gives the electrical characteristics over the corners, the trim procedure as a tester runs it with the tolerances on its stimulus, and the curves drawn from the first release's CI run by `make plots`.
+The datasheet, `doc/datasheet.rst`, gives the electrical characteristics over the corners, the trim procedure as a tester runs it with the tolerances on its stimulus, and the curves drawn from this CI run's bench output by `make plots`.
 
 ![output spectrum at tt](doc/spectrum_tt.png)
 
@@ -161,7 +161,7 @@ The project needs ngspice, xschem, Magic, netgen, KLayout, Verilator with a C++ 
 
 ## Simulation time
 
-The CI run of commit e2eacb4 took 1915 s on this 8-core machine, and `.ci/cpu_times.py` printed 227.5 CPU-minutes in all: 216.6 in the benches and checks of both configurations and 10.9 in the planted faults' reruns. The benches that print their CPU time took `dc_transfer` 17 runs and 97.1 minutes (the longest 7.3 minutes, ss_cold at 0 FS), `trim` 12 runs in each configuration, 15.9 and 23.4 minutes, `startup` 7 runs and 17.8 minutes, `sine` one run of 16.7 minutes, `dac_timing` 6.8 and 10.7 minutes, and `sndr` 3 runs and 7.0 minutes; the decks, timed from their logs, took 20.5 minutes, `retime` 8.8 of them. The faults' reruns took 7.2 minutes for `delay_line_loads` (six `dac_timing` runs), 2.4 for `miller_cap_on_first_stage`, and under a minute for the other three. The aim was to stay below the first release's 188 CPU-minutes without its faults; this release does not, and the row stands in `signoff/pending`.
+The CI run of commit b2784e4 took 1846 s on this 8-core machine, and `.ci/cpu_times.py` printed 218.6 CPU-minutes in all: 208.2 in the benches and checks of both configurations and 10.4 in the planted faults' reruns. The benches that print their CPU time took `dc_transfer` 17 runs and 94.0 minutes (the longest 6.8 minutes, ss_cold at -0.5 FS), `trim` 12 runs in each configuration, 16.2 and 20.4 minutes, `startup` 7 runs and 17.6 minutes, `sine` one run of 17.2 minutes, `dac_timing` 7.6 and 8.6 minutes, and `sndr` 3 runs and 6.7 minutes; the decks, timed from their logs, took 19.2 minutes, `retime` 7.8 of them. The faults' reruns took 6.7 minutes for `delay_line_loads` (six `dac_timing` runs), 3.0 for `miller_cap_on_first_stage`, and under a minute for each of the other three. The run before it, on commit e2eacb4, printed 227.5 CPU-minutes in 1915 s for the same benches. The aim was to stay below the first release's 188 CPU-minutes without its faults; this release does not, and the row stands in `signoff/pending`.
 
 The cause is the start-up reset: its 117 devices stay in every whole-modulator run, released, and make each transient 1.36 times longer (204.1 against 150.6 s of analysis side by side, design notes). The cuts made in this release, each shown side by side on one core, are:
 
@@ -173,7 +173,7 @@ The cause is the start-up reset: its 117 devices stay in every whole-modulator r
 | The model's timing and comparator block runs on longer steps, in every model build | 31.0 and 24.0 CPU-s | 18.4 and 13.4 CPU-s | 0.59 and 0.56 |
 | Start-up runs of the ramp and 60 periods in place of 2 us, with the reset in | about 180 CPU-s a run | 121 to 199 CPU-s a run | about 0.8 |
 
-On a 2-core machine this CI would take about 114 minutes or more (227.5 CPU-minutes on two cores, with the builds and the Python tests on top), an estimate and not a run, which leaves almost nothing of the 120-minute limit.
+On a 2-core machine this CI would take about 110 minutes or more (218.6 CPU-minutes on two cores, with the builds and the Python tests on top), an estimate and not a run, which leaves almost nothing of the 120-minute limit.
 
 A 300-cycle run at tt took 117 s of transient analysis before the reset, against 219 s for the first landed bench beside it: 53 %, short of the half that was aimed at. With the reset it takes about 72 % (an estimate from the two ratios, listed in `signoff/pending`). Where the steps and device evaluations go is in the design notes.
 
