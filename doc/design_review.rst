@@ -171,7 +171,7 @@ The first release (the whole modulator on transistors at every corner, moret_fro
      - CI took 4071 s and 379 printed CPU-minutes on the review's machine, twice the developers' figure, and the CPU script left out the planted faults' reruns. A second analog configuration for the drawn second integrator would add another twelve trim runs.
      - serious
      - The CPU script prints every bench's runs, every planted fault's rerun and the total. The test-path fault is caught by a row on the summer's test weight, a model parameter, in place of twelve trim reruns; the DC transfer's mismatch samples build no model; the benches that need only the code search it with about half the AC runs; the start-up runs stop 60 periods after the ramp. The drawn loop filter will have one analog configuration.
-     - ``.ci/run`` prints the CPU times (``.ci/cpu_times.py``, ``tests/test_cpu_times.py``), and the README records the total and the side-by-side ratios of the cut benches.
+     - ``.ci/run`` prints the CPU times (``.ci/cpu_times.py``, ``tests/test_cpu_times.py``), and the README records the total and the side-by-side ratios of the cut benches. Not met yet: the CI run on commit b2784e4 printed 218.6 CPU-minutes with the faults, above the first release's 188, because the start-up reset makes every whole-modulator transient 1.36 times longer; it stands in ``signoff/pending``.
    * - DR-27
      - The model's summer weights, comparator offset, DAC levels and OTA gain came from decks whose devices are listed in another order, so a mismatch seed draws them apart from the judged die. Both integrators took one OTA gain and limit, from a deck that loaded it with a 1 um R_2. Nothing tested that a failed measure fails its run. The sine bench used a fixed code.
      - minor
