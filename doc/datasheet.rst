@@ -91,6 +91,8 @@ Pins and operating conditions
      - Range
    * - Supply vdd
      - 1.71 to 1.89 V
+   * - Power-up order
+     - vrefp, vrefn, vcm and the ibias current present before vdd starts to rise
    * - Junction temperature
      - -40 to 85 C
    * - Reference source impedance
@@ -272,7 +274,7 @@ Every figure below comes from the CI run of 2026-12-20 on commit b2784e4 (``sign
      - transistors
      - ``dac_timing``
    * - Supply settled to both output common modes within 25 mV
-     - 20 and 500 ns ramps, -40 and 85 C
+     - references first, 20 and 500 ns ramps, -40 and 85 C
      - 482 ns
      - 443 ns
      - 647 ns
@@ -288,7 +290,7 @@ Every figure below comes from the CI run of 2026-12-20 on commit b2784e4 (``sign
      - transistors
      - ``startup``
    * - Release of the start-up reset after the supply settles
-     - 20 and 500 ns ramps, -40 and 85 C
+     - references first, 20 and 500 ns ramps, -40 and 85 C
      - 252 to 436 ns
      - 198 to 615 ns
      - 281 to 589 ns
@@ -382,7 +384,7 @@ Input
    The input sees R_in = 30 kohm per side into a virtual ground. The driver's source impedance adds to R_in and scales the converter's gain by R_in / (R_in + R_source).
 
 Power-up
-   A start-up reset inside the macro holds both integrators' states at zero and their virtual grounds at vcm from the moment the supply starts to rise. It releases them two or three clock periods after both common modes have come within about 20 mV of vcm, 198 to 615 ns after the supply reaches its value at the three corners, or after about 64 clock periods in any case, and it needs the clock running to do so. Both common modes are within 25 mV of vcm 647 ns after the supply settles at worst (ff_hot, 85 C), and the states never leave their settled range after the release. Data from the first 700 ns after the supply reaches its value should be discarded.
+   A start-up reset inside the macro holds both integrators' states at zero and their virtual grounds at vcm from the moment the supply starts to rise. It releases them two or three clock periods after both common modes have come within about 20 mV of vcm, 198 to 615 ns after the supply reaches its value at the three corners, or after about 64 clock periods in any case, and it needs the clock running to do so. Both common modes are within 25 mV of vcm 647 ns after the supply settles at worst (ff_hot, 85 C), and the states never leave their settled range after the release. Data from the first 700 ns after the supply reaches its value should be discarded. These figures hold when vrefp, vrefn, vcm and the ibias current are present before vdd starts to rise, the power-up order of the operating conditions. When the references, vcm and ibias ramp together with vdd, the reset releases later, and at ss_cold, 85 C it was seen releasing after 700 ns.
 
 Limits not met
 --------------

@@ -192,3 +192,8 @@ The first release (the whole modulator on transistors at every corner, moret_fro
      - serious
      - One band for both differential states at every corner, +-0.65 V: at zero input the idle pattern reaches 0.47 V on transistors and the model's states 0.45 V, and the band leaves about 1.4 times that inside the OTA's linear range of +-0.8 V differential, so a clean start reads zero and a ring-down of 1 to 1.8 V cannot pass.
      - ``startup`` prints ``state_band_v`` and each state's peak after release; ``tests/test_modulator.py`` tests the band rule.
+   * - Power-up order
+     - Start-up figures hold only with references, vcm and ibias up before vdd; ramped with vdd, the reset releases later.
+     - minor
+     - Datasheet states that power-up order; start-up rows say references first.
+     - Documents only; ``startup`` keeps references first.

@@ -62,10 +62,10 @@ Corners are tt (1.80 V, 27 C), ss_cold (ss, 1.71 V, -40 C, resistors and capacit
 | DC transfer, sinc2 mean of the last 256 of 300 cycles at -0.5, 0 and +0.5 FS | -1 to 1 % FS | -0.073 to +0.061 % FS | transistors | ss_cold, -0.5 FS | 0.93 % FS | `dc_transfer` |
 | DC transfer with mismatch, 4 seeds at tt, +-0.5 FS | -1 to 1 % FS | -0.232 to +0.305 % FS | transistors | +0.5 FS, seed 2 | 0.69 % FS | `dc_transfer` |
 | Power from every supply and reference pin, net, at 0 FS | at most 10 mW at tt | 4.00 mW (3.73 at ss_cold, 4.27 at ff_hot, printed) | transistors | tt | 6.00 mW | `dc_transfer` |
-| Supply at its value to both OTA output common modes within 25 mV of vcm, worst of a 20 ns and a 500 ns ramp | at most 687.5 ns | 646.8 ns | transistors | ff_hot, 85 C, 20 ns ramp | 40.8 ns | `startup` |
+| Supply at its value to both OTA output common modes within 25 mV of vcm, references first, worst of a 20 ns and a 500 ns ramp | at most 687.5 ns | 646.8 ns | transistors | ff_hot, 85 C, 20 ns ramp | 40.8 ns | `startup` |
 | Supply at its value to both integrators' states inside +-0.65 V (project, DR-16, DR-30) | at most 687.5 ns | 0 ns at every corner and end | transistors | | 687.5 ns | `startup` |
 | The same at ss, 1.89 V, -40 C (project, a crossed corner) | at most 687.5 ns | 0 ns | transistors | | 687.5 ns | `startup` |
-| Release of the start-up reset after the supply settles (printed) | | 197.9 to 615.3 ns, once after every ramp | transistors | | | `startup` |
+| Release of the start-up reset after the supply settles, references first (printed) | | 197.9 to 615.3 ns, once after every ramp | transistors | | | `startup` |
 | Effective loop-delay error with the summing node's lag, each integrator's excess delay measured at the corner (project, DR-17, DR-20) | -0.5 to 0.5 ns | -0.366 to +0.366 ns | transistors | ss_cold, -40 C | 0.134 ns | `dac_timing` |
 | D, excess delay of integrator 1, of integrator 2, the two weighted as the comparator sees them, and the summing node's lag (printed) | | 1.62 to 2.68, 0.96 to 1.52, 0.79 to 1.22, 1.06 to 1.66, 0.19 to 0.31 ns | transistors | | | `dac_timing` |
 | Rising clk to dout, rising and falling, 20 fF load (printed) | | 0.38 to 0.62 and 0.36 to 0.58 ns | transistors | ss_cold (slow), ff_hot (fast) | | `dac_timing` |
