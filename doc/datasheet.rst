@@ -384,7 +384,7 @@ Input
    The input sees R_in = 30 kohm per side into a virtual ground. The driver's source impedance adds to R_in and scales the converter's gain by R_in / (R_in + R_source).
 
 Power-up
-   A start-up reset inside the macro holds both integrators' states at zero and their virtual grounds at vcm from the moment the supply starts to rise. It releases them two or three clock periods after both common modes have come within about 20 mV of vcm, 198 to 615 ns after the supply reaches its value at the three corners, or after about 64 clock periods in any case, and it needs the clock running to do so. Both common modes are within 25 mV of vcm 647 ns after the supply settles at worst (ff_hot, 85 C), and the states never leave their settled range after the release. Data from the first 700 ns after the supply reaches its value should be discarded. These figures hold when vrefp, vrefn, vcm and the ibias current are present before vdd starts to rise, the power-up order of the operating conditions. When the references, vcm and ibias ramp together with vdd, the reset releases later, and at ss_cold, 85 C it was seen releasing after 700 ns.
+   A start-up reset inside the macro holds both integrators' states at zero and their virtual grounds at vcm from the moment the supply starts to rise. It releases them two or three clock periods after both common modes have come within about 20 mV of vcm, 198 to 615 ns after the supply reaches its value at the three corners, or after about 64 clock periods in any case, and it needs the clock running to do so. Both common modes are within 25 mV of vcm 647 ns after the supply settles at worst (ff_hot, 85 C), and the states never leave their settled range after the release. Data from the first 700 ns after the supply reaches its value should be discarded. These figures hold in the power-up order of the operating conditions. When the references, vcm and ibias ramp together with vdd, the reset releases later, and at ss_cold, 85 C it was seen releasing after 700 ns.
 
 Limits not met
 --------------

@@ -196,4 +196,4 @@ The first release (the whole modulator on transistors at every corner, moret_fro
      - Start-up figures hold only with references, vcm and ibias up before vdd; ramped with vdd, the reset releases later.
      - minor
      - Datasheet states that power-up order; start-up rows say references first.
-     - Documents only; ``startup`` keeps references first.
+     - Found after the second release; documents only.
